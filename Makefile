@@ -1,0 +1,96 @@
+# bilevel-clamp build and test
+
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -o pipefail -c
+
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 3.3
+BENCH ?=
+CONFIG ?= signoff/bilevel_clamp.toml
+
+LOGS := build/test
+
+.PHONY: sim test clean mc layout lvs pex model datasheet
+
+sim:
+	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
+
+test:
+	@passed=0
+	failed=0
+	rm -rf $(LOGS)
+	mkdir -p $(LOGS)
+
+	# run each sign-off configuration
+	configs=$$(ls signoff/*.toml 2>/dev/null | grep -v '\.limits\.toml$$')
+	if [ -z "$$configs" ]; then
+		echo "test: no sign-off configuration in signoff/"
+		failed=$$((failed + 1))
+	fi
+	for config in $$configs; do
+		name=$$(basename $$config .toml)
+		log=$(LOGS)/signoff_$$name.log
+		echo "test: signoff run $$config (log in $$log)"
+		if ! command -v signoff >/dev/null; then
+			echo "test: signoff is not installed" | tee $$log
+		else
+			signoff run $$config </dev/null 2>&1 | tee $$log
+		fi
+		verdict=$$(grep -v '^[[:space:]]*$$' $$log | tail -n 1)
+		if [[ "$$verdict" =~ ^SIGNOFF\ (PASS|OPEN) ]]; then
+			echo "test: $$config passed"
+			passed=$$((passed + 1))
+		else
+			echo "test: $$config failed"
+			failed=$$((failed + 1))
+		fi
+	done
+
+	# run the project tests
+	tests=tests/test_figures.tcl
+	for file in tests/test_*.tcl; do
+		if [ -e "$$file" ] && [ "$$file" != tests/test_figures.tcl ]; then
+			tests="$$tests $$file"
+		fi
+	done
+	for file in $$tests; do
+		name=$$(basename $$file .tcl)
+		log=$(LOGS)/$$name.log
+		echo "test: tclsh $$file (log in $$log)"
+		if [ ! -f $$file ]; then
+			echo "test: $$file is missing" | tee $$log
+			status=1
+		elif ! command -v tclsh >/dev/null; then
+			echo "test: tclsh is not installed" | tee $$log
+			status=1
+		else
+			tclsh $$file </dev/null 2>&1 | tee $$log
+			status=$$?
+		fi
+		if [ $$status -eq 0 ]; then
+			echo "test: $$file passed"
+			passed=$$((passed + 1))
+		else
+			echo "test: $$file failed (exit $$status)"
+			failed=$$((failed + 1))
+		fi
+	done
+
+	# print the pending list
+	echo "test: signoff/pending"
+	if [ -f signoff/pending ]; then
+		cat signoff/pending
+	else
+		echo "(no pending list)"
+	fi
+
+	echo "$$passed passed, $$failed failed"
+	[ $$failed -eq 0 ]
+
+mc layout lvs pex model datasheet:
+	$(error make $@ is not built yet; it is listed in signoff/pending)
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* fast power-up bench
+
+.include ../spice/bilevel_clamp.sp
+
+* 0 to 3.6 V in 10 ns through the supply resistor
+vsrc src 0 pwl(0 0 10n 3.6)
+rsrc src vdd 10
+crail vdd 0 100p
+
+* core supply and flag load
+vcore core 0 {vddl}
+rcore core vddl 10
+xdut vdd 0 vddl flag bilevel_clamp
+xload flag_b flag vddl 0 sg13g2_inv_1
+cflag flag 0 20f
+
+.save v(vdd) v(xdut.gate) @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+
+.control
+tran 1n 21u
+
+* write waveforms for figures.tcl
+let vrail = v(vdd)
+let vgate = v(xdut.gate)
+let iclamp = @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_fast.dat vrail vgate iclamp
+.endc
+
+.end

@@ -1,0 +1,34 @@
+* release bench
+
+.include ../spice/bilevel_clamp.sp
+
+* live rail at 3.6 V through 10 ohm
+vsrc src 0 pwl(0 0 1u 3.6)
+rsrc src vdd 10
+crail vdd 0 100p
+
+* HBM pulse at 5 us
+vesd esd 0 pwl(0 0 5u 0 5.01u 1000 5.11u 1000 5.12u 0)
+resd esd vdd 1.5k
+
+* core supply and flag load
+vcore core 0 {vddl}
+rcore core vddl 10
+xdut vdd 0 vddl flag bilevel_clamp
+xload flag_b flag vddl 0 sg13g2_inv_1
+cflag flag 0 20f
+
+.save v(vdd) @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+
+.control
+tran 1n 7u
+
+* write waveforms for figures.tcl
+let vrail = v(vdd)
+let iclamp = @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata release.dat vrail iclamp
+.endc
+
+.end

@@ -1,0 +1,20 @@
+* EOS flag
+
+.subckt flag GATE VDDL EOS_FLAG VSS
+
+* down-shifter, the only device that sees GATE
+xmshift SHIFT GATE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* weak load from the core supply
+* a few uA, so GATE must pass the NMOS threshold before SHIFT falls
+xmload SHIFT VSS VDDL VDDL sg13_lv_pmos w=0.15u l=2u ng=1
+
+* buffer
+xn1 BUF1 SHIFT VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xp1 BUF1 SHIFT VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn2 BUF2 BUF1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+xp2 BUF2 BUF1 VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn3 EOS_FLAG BUF2 VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1
+xp3 EOS_FLAG BUF2 VDDL VDDL sg13_lv_pmos w=2.24u l=0.13u ng=1
+
+.ends flag
