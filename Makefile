@@ -12,7 +12,7 @@ CONFIG ?= signoff/bilevel_clamp.toml
 
 LOGS := build/test
 
-.PHONY: sim test clean mc layout lvs pex model datasheet
+.PHONY: sim test crossings clean mc layout lvs pex model datasheet
 
 sim:
 	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
@@ -88,6 +88,22 @@ test:
 
 	echo "$$passed passed, $$failed failed"
 	[ $$failed -eq 0 ]
+
+CROSSINGS ?= ff_wcs_hot ss_bcs_cold ff_hot_low ss_cold
+CROSSING_BENCHES ?= trigger hold hbm release ramp_fast ramp_slow overshoot leak function
+
+crossings:
+	@mkdir -p build
+	log=build/crossings.log
+	: > $$log
+	for corner in $(CROSSINGS); do
+		for bench in $(CROSSING_BENCHES); do
+			echo "crossings: $$bench at $$corner" | tee -a $$log
+			signoff sim sims/crossings.toml $$bench --corner $$corner </dev/null 2>&1 | tee -a $$log
+		done
+	done
+	echo "crossings: rows missed or not measured"
+	grep -E '^row .*(missed|not measured)' $$log || echo "crossings: none"
 
 mc layout lvs pex model datasheet:
 	$(error make $@ is not built yet; it is listed in signoff/pending)
