@@ -14,15 +14,23 @@ xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
-.save v(vdd) v(xdut.gate) @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+.save v(vdd) v(xdut.gate)
 
 .control
+* save the drain current of every clamp device
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+end
+
 tran 1n 21u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
 let vgate = v(xdut.gate)
-let iclamp = @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+let iclamp = 0 * v(vdd)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+end
 set wr_singlescale
 set wr_vecnames
 wrdata overshoot.dat vrail vgate iclamp

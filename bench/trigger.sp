@@ -14,16 +14,25 @@ xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
-.save v(vdd) @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+.save v(vdd)
 
 .control
-* stop at the first 10 mA, because a latched clamp would cycle for the rest of the ramp
-stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 10m
-tran 1u 5.5m
+* save the drain current of every clamp device
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+end
+
+* stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
+* one device at 1 mA puts the sum of the 16 well past 10 mA
+stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
+tran 1u 5.5m 0 0.5u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
-let iclamp = @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids]
+let iclamp = 0 * v(vdd)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+end
 set wr_singlescale
 set wr_vecnames
 wrdata trigger.dat vrail iclamp

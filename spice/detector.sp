@@ -7,13 +7,17 @@
 xrdet VDD DET VDD rhigh w=0.5u l=1000u b=0
 
 * string, each device in its own n-well
-* W/L of 0.125 keeps the devices near their ZTC current at the trigger
-xp1 n1 n1 DET DET sg13_hv_pmos w=0.5u l=4u ng=1
-xp2 n2 n2 n1 n1 sg13_hv_pmos w=0.5u l=4u ng=1
-xp3 TAP TAP n2 n2 sg13_hv_pmos w=0.5u l=4u ng=1
+* W/L of 0.14 keeps the devices near their ZTC current at the trigger
+xp1 n1 n1 DET DET sg13_hv_pmos w=0.5u l=3.5u ng=1
+xp2 n2 n2 n1 n1 sg13_hv_pmos w=0.5u l=3.5u ng=1
+xp3 TAP TAP n2 n2 sg13_hv_pmos w=0.5u l=3.5u ng=1
 
-* tail segment, 1.1 Mohm matched to RDET
-* 0.44 V at the trigger current keeps the hold cut device shut in standby
-xrtail TAP VSS VSS rhigh w=0.5u l=400u b=0
+* mirror input at the foot of the string
+* a diode adds only tens of mV per decade of string current, which keeps the detector steep
+xmtail TAP TAP VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+
+* edge coupling onto TAP, about 25 fF
+* opens the cut device within the first nanoseconds of an ESD edge
+xcedge VDD TAP cap_cmim w=4u l=4u
 
 .ends detector

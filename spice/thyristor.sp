@@ -3,19 +3,27 @@
 .subckt thyristor VDD DET TAP GATE VSS
 
 * pull-up, one 10 um finger
-* wider leaks past 10 uA at ff_hot, because DET sits only 0.45 V below VDD at 3.6 V
+* wider leaks more at ff_hot, where DET sits about 0.5 V below VDD at 3.6 V
 xmp GATE DET VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
 
 * gate resistor, about 5.2 kohm
 * 0.15 mA from MP brings GATE to the clamp threshold
 xrg GATE VSS VSS rppd w=1u l=20u b=0
 
-* feedback pull-down of DET, long channel
+* feedback pull-down of DET, 1 um channel
 * stays off at the 0.5 V that supply edges couple onto GATE
-xmfb DET GATE CUT VSS sg13_hv_nmos w=2u l=1u ng=1
+xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
-* hold cut device, gate on the tail segment
-* conducts only while the string carries more than about 0.55 uA
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+* cut device, mirrors the string current 40 times
+* the latch lets go once the string current falls, which sets the hold 0.1 to 0.3 V under the trigger
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=80u l=1u ng=8
+
+* boost pull-up, four 10 um fingers
+* its gate rests exactly at VDD, so it adds no standby leakage
+xmboost GATE BOOST VDD VDD sg13_hv_pmos w=40u l=0.45u ng=4
+xrboost VDD BOOST VDD rhigh w=0.5u l=200u b=0
+
+* boost pull-down, shares the cut device with MFB
+xmfbb BOOST GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
 .ends thyristor
