@@ -12,7 +12,7 @@ CONFIG ?= signoff/bilevel_clamp.toml
 
 LOGS := build/test
 
-.PHONY: sim test crossings clean mc layout lvs pex model datasheet
+.PHONY: sim test crossings mc clean mc layout lvs pex model datasheet
 
 sim:
 	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
@@ -105,7 +105,21 @@ crossings:
 	echo "crossings: rows missed or not measured"
 	grep -E '^row .*(missed|not measured)' $$log || echo "crossings: none"
 
-mc layout lvs pex model datasheet:
+MC_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+
+mc:
+	@mkdir -p build
+	log=build/mc.log
+	: > $$log
+	for corner in $(MC_CORNERS); do
+		echo "mc: trigger at $$corner, 30 fixed-seed samples" | tee -a $$log
+		signoff sim $(CONFIG) trigger --corner $$corner --samples 30 </dev/null 2>&1 | tee -a $$log
+	done
+	echo "mc: overshoot at ff_hot, 30 fixed-seed samples" | tee -a $$log
+	signoff sim $(CONFIG) overshoot --corner ff_hot --samples 30 </dev/null 2>&1 | tee -a $$log
+	grep -qE '^row .*(missed|not measured)' $$log && { echo "mc: rows missed, see $$log"; exit 1; } || echo "mc: no row missed"
+
+layout lvs pex model datasheet:
 	$(error make $@ is not built yet; it is listed in signoff/pending)
 
 clean:

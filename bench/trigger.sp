@@ -22,6 +22,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
 
+* save the detector string current at the tail diode
+save @n.xdut.xdet.xmtail.nsg13_hv_nmos[ids]
+
 * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
 * one device at 1 mA puts the sum of the 16 well past 10 mA
 stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
@@ -33,9 +36,10 @@ let iclamp = 0 * v(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
+let istring = @n.xdut.xdet.xmtail.nsg13_hv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata trigger.dat vrail iclamp
+wrdata trigger.dat vrail iclamp istring
 .endc
 
 .end

@@ -148,6 +148,18 @@ proc trigger {} {
     } else {
         figure vtrig_v [value_at $rail $time]
     }
+
+    # Sample the string current at 3.3 V and at the trigger
+    if {![dict exists $::columns istring]} return
+    set string [column istring]
+    set nominal [crossing $rail 3.3 rise first [run_start] [run_end]]
+    if {$nominal eq ""} {fail "vrail never rose through 3.3 V"}
+    figure istring_33_na [expr {[value_at $string $nominal] * 1e9}]
+    if {$time eq ""} {
+        puts stderr "note: iclamp never reached 10 mA, so istring_trig_na is left out"
+    } else {
+        figure istring_trig_na [expr {[value_at $string $time] * 1e9}]
+    }
 }
 
 proc hold {} {

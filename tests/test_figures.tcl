@@ -113,6 +113,19 @@ expect trigger_touch trigger trigger_touch.dat {vtrig_v 4.3}
 expect trigger_none_early trigger trigger_none_early.dat {vtrig_v 5.3} {{iclamp never reached 10 mA}}
 expect trigger_none_late trigger trigger_none_late.dat {vtrig_v 5.4} {{iclamp never reached 10 mA}}
 
+# Detector string current
+expect string_basic trigger trigger_string.dat {vtrig_v 4.36 istring_33_na 130 istring_trig_na 600}
+expect string_dip trigger trigger_string_dip.dat {vtrig_v 4.08 istring_33_na 80 istring_trig_na 340}
+expect string_touch trigger trigger_string_touch.dat {vtrig_v 4.3 istring_33_na 110 istring_trig_na 450}
+expect string_no_trigger trigger trigger_string_none.dat {vtrig_v 5.2 istring_33_na 150} \
+    {{iclamp never reached 10 mA} {istring_trig_na is left out}} {{\w+ = }}
+expect string_missing trigger trigger_no_string.dat {vtrig_v 4.36} {} {istring}
+expect string_missing_no_trigger trigger trigger_none_early.dat {vtrig_v 5.3} {} {istring}
+refuse string_low_rail {trigger trigger_string_low.dat} {never rose through 3.3 V}
+refuse string_garbled {trigger trigger_string_garbled.dat} {1.6e-7.5 is not a number}
+set file [variant trigger_string.dat string_suffix {3e-3 istring 400n}]
+refuse string_suffix [list trigger $file] {400n is not a number}
+
 # Hold
 expect hold_one_fall hold hold_one_fall.dat {vhold_v 2.25}
 expect hold_last_low hold hold_last_low.dat {vhold_v 3.0}

@@ -1,0 +1,59 @@
+# Design notes
+
+Each note gives a failure met while designing bilevel-clamp, its cause and its fix. Figures are from schematic simulations in ngspice 45 with the IHP SG13G2 models, at the corner named. Runs named "exploration" were made with plain ngspice decks outside the project and are not reproducible from it. The others can be repeated with the command given.
+
+## Solver stops on the clamp gate
+
+The first HBM runs stopped with "timestep too small" on the clamp's gate node at reltol=1e-4, and later on the PSP internal gate node of the clamp (`#GP`) in the release and function benches at ff_hot and ss_cold. The cause was the clamp drawn as one 160-finger device. Its PSP gate node is nearly a short to GATE, which makes the system stiff. The same device also gave a wrong drain current: at Vgs = 0.6 V and Vds = 4.7 V it conducted 22.9 mA, where 16 devices of 10 fingers each, with the same 10 um fingers, conducted 2.3 mA (exploration, tt, 27 C). At Vgs = 1.2 V the two agree within 0.5%.
+
+The clamp is now 16 devices of ten fingers. With it the eight-corner set of transient benches ran without a stop at reltol=1e-3 (exploration, 56 runs). The trigger came out 0.17 V higher than with the 160-finger device, because the weak-inversion current of the single device had been too large.
+
+## Trigger bench stops at the latch
+
+The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150 mismatch runs, at the moment the pair regenerates and the clamp discharges the 100 pF rail. The solver had been taking steps of up to 110 us across the ramp. A maximum step of 0.5 us in the trigger and hold benches removed the stop in two whole sign-off runs. The failure is sensitive to small changes of the circuit, so a stop of this kind after a later change should be read as a solver fault first.
+
+## MP leaks at ff_hot
+
+With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
+
+## Soft detector
+
+With a 1.1 Mohm rhigh segment at the foot of the string, trigger and leakage could not both be met (exploration, eleven variants of MP width and length, RG, RDET and string length). A trigger under 5.0 V at ss_cold always came with more than 10 uA at ff_hot. The segment's drop is linear in the string current, so it added 0.44 V per e-fold of current and flattened the detector.
+
+The segment is replaced by MTAIL, a diode-connected sg13_hv NMOS, which adds tens of millivolts per decade. MCUT mirrors it. Leakage at ff_hot fell to 5.45 uA and at tt to 0.085 uA (sign-off run, schematic).
+
+## Latch too weak with a small mirror ratio
+
+With MCUT twice MTAIL, the pull-down of DET was limited to twice the string current, which collapses as DET falls. Under HBM the rail sat at 5.3 to 5.6 V at 50 ns against 5.0 V, and the function bench failed step 3 at three corners (exploration). A ratio of 40 (MCUT 80 um) holds the clamp on with the rail at 2.6 to 3.4 V, and gives 0.15 to 0.4 V of hysteresis.
+
+## Slow firing under HBM
+
+The first cut fired 10 to 14 ns after the clamp passed 10 mA and let the unpowered rail peak at 7.2 to 8.2 V (sign-off run, schematic). MCUT waited for the string to charge its wells before it could conduct, and MP alone charged the 3 pF gate. Two changes brought the firing time to 2.1 to 2.6 ns and the peak to 6.1 to 6.8 V. A 25 fF MIM capacitor from VDD to TAP opens MCUT within the first nanoseconds of an edge. A boost pull-up MBOOST, whose gate rests exactly at VDD through RBOOST, charges GATE once MFBB pulls BOOST down. Neither changes the quiet rows, whose worst peak stayed at 1.74 mA (overshoot, ff_hot).
+
+The peak still misses the 6.5 V stretch row at ss_hot (6.81 V) and ff_hot (6.59 V). On the live 3.6 V rail the HBM edge rises at about 0.67 V/ns, so the coupled paths do less, and the peak is 7.1 to 8.0 V. Both rows are stretch rows and stand in signoff/pending.
+
+## Resistor crossings
+
+`make crossings` runs every bench at fast MOS with wcs resistors at 125 C (ff_wcs_hot), slow MOS with bcs resistors at -40 C (ss_bcs_cold), fast and hot at 3.0 V, and slow and cold. The last two pass every binding row. The first two miss:
+
+| crossing | trigger | hold | other rows missed |
+|---|---|---|---|
+| ff_wcs_hot | 3.72 V | 3.47 V | release, quiet_overshoot, leak (21.7 uA), function |
+| ss_bcs_cold | 5.29 V | never fires at 5.2 V | none |
+
+The rhigh sheet resistance of the kit spans 1020 to 1700 ohm/sq from bcs to wcs, a factor of 1.67. The string current at the trigger is u_t / RDET, so it moves by the same factor, and the three ZTC-biased string devices move the trigger by about 0.25 V each. At ff_wcs_hot the hold falls under 3.6 V, so the pair stays latched on a 3.6 V supply after an event.
+
+These attempts did not close the gap (exploration, seven corners each):
+
+| attempt | trigger range over the seven corners |
+|---|---|
+| MTAIL with MCUT at 40 times, string 0.5 um / 3.5 um (current design) | 3.72 to 5.29 V |
+| 1.1 Mohm rhigh segment above MTAIL, string 0.5 um / 3 um | 3.84 V to no trigger by 5.5 V |
+| 2.2 Mohm rhigh segment above MTAIL, string 0.5 um / 2.5 um | 3.95 V to no trigger by 5.5 V |
+| four string devices of 1 um / 1 um in weak inversion | 3.42 V to no trigger by 5.5 V |
+
+A segment whose drop scales with RDET makes part of the trigger a resistor ratio, but it softens the detector again. A weak-inversion string is less sensitive to the current, but its trigger fell from 4.62 V at ff_cold to 3.76 V at ff_hot, about 1.3 mV/K per device. Both crossings stand in signoff/pending. The earlier design with the rhigh foot segment gave 4.07 V at ff_wcs_hot and 5.29 V at ss_bcs_cold.
+
+## Mismatch
+
+`make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 13 to 16 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.69 to 1.83 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
