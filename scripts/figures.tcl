@@ -230,7 +230,7 @@ proc function {} {
     # Count the failed steps
     set steps [list \
         [list 1 "peak iclamp up to the pulse" [maximum $current 0 $start] >= 5e-3 A] \
-        [list 2 "peak vflag from 0.5 us to the pulse" [maximum $flag 0.5e-6 $start] > [expr {0.1 * $core}] V] \
+        [list 2 "peak vflag from power-up to the pulse" [maximum $flag 0 $start] > [expr {0.1 * $core}] V] \
         [list 3 "iclamp 50 ns into the pulse" [value_at $current $live] < 0.33 A] \
         [list 4 "vflag 50 ns into the pulse" [value_at $flag $live] < [expr {0.9 * $core}] V] \
         [list 5 "iclamp 1 us after the pulse" [value_at $current $after] >= 100e-6 A] \

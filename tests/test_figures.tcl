@@ -177,6 +177,10 @@ foreach {step time column value} {
     expect function_step_$step function $file {fails 1 flag_delay_ns 12.5} [list "step $step "] [list "step \[^$step\] "]
 }
 
+# Fail step 2 on a flag glitch during power-up
+set file [variant function_pass.dat function_power_up {1e-8 vflag 0.3}]
+expect function_power_up function $file {fails 1 flag_delay_ns 12.5} {{step 2 }}
+
 # Fail steps 1 and 5 exactly at their limits
 set file [variant function_pass.dat function_edge_1 {1e-6 iclamp 5e-3}]
 expect function_edge_1 function $file {fails 1 flag_delay_ns 12.5} {{step 1 }}

@@ -24,14 +24,14 @@ Figures from the sign-off run of 2026-12-24 (signoff run signoff/bilevel_clamp.t
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trigger | min 4.0, max 5.0 V | 4.64 | 4.94 | 4.53 | 4.58 | 4.22 |
-| trigger_mismatch | min 4.0 V | 4.6 to 4.68 | 4.9 to 4.98 | 4.48 to 4.57 | 4.53 to 4.61 | 4.17 to 4.27 |
+| trigger | min 4.0, max 5.0 V | 4.64 | 4.95 | 4.52 | 4.57 | 4.22 |
+| trigger_mismatch | min 4.0 V | 4.6 to 4.67 | 4.9 to 4.98 | 4.48 to 4.57 | 4.53 to 4.61 | 4.17 to 4.27 |
 | hbm_clamp | max 5.0 V | 2.88 | 2.97 | 3.35 | 2.59 | 2.92 |
 | hbm_peak | max 6.5 V (stretch) | 6.38 | 6.28 | 6.81 | 6.08 | 6.59 |
 | quiet_fast_peak | max 5 mA | 0.0789 | 1.84e-03 | 0.179 | 0.0681 | 1.03 |
-| quiet_fast_settle | min -100, max 100 nA | 5.50e-10 | 2.03e-13 | -2.07e-08 | 0 | 0 |
+| quiet_fast_settle | min -100, max 100 nA | 5.50e-10 | 2.03e-13 | -2.10e-08 | 7.64e-10 | 0 |
 | quiet_slow_peak | max 5 mA | 1.48e-07 | 3.50e-11 | 1.24e-05 | 4.35e-09 | 3.04e-04 |
-| quiet_slow_settle | min -100, max 100 nA | 5.50e-10 | -2.50e-15 | -3.00e-09 | 0 | 5.00e-09 |
+| quiet_slow_settle | min -100, max 100 nA | 5.50e-10 | -2.50e-15 | -2.50e-09 | 7.64e-10 | 0 |
 | quiet_overshoot_peak | max 5 mA | 0.216 | 8.65e-03 | 0.385 | 0.221 | 1.74 |
 | quiet_overshoot_settle | min -100, max 100 nA | 2.27e-07 | 5.77e-11 | 4.91e-04 | 7.61e-10 | 1.41e-03 |
 | release | max 100 uA | 1.46e-04 | 3.43e-08 | 0.0122 | 4.27e-06 | 0.287 |
@@ -39,9 +39,9 @@ Figures from the sign-off run of 2026-12-24 (signoff run signoff/bilevel_clamp.t
 | leak_fast_hot | max 10 uA |  |  |  |  | 5.45 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 3.08 | 4.49 | 2.18 | 4.21 | 1.9 |
+| flag_delay | max 20 ns (stretch) | 3.54 | 4.99 | 2.71 | 3.76 | 2.46 |
 | model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| hold | min 3.6 V | 4.36 | 4.79 | 4.19 | 4.33 | 3.84 |
+| hold | min 3.6 V | 4.36 | 4.78 | 4.19 | 4.33 | 3.84 |
 | live_hbm_clamp | max 5.0 V | 3.02 | 3.11 | 3.42 | 2.72 | 3.05 |
 | live_hbm_peak | max 6.5 V (stretch) | 7.56 | 7.99 | 7.56 | 7.49 | 7.12 |
 <!-- results end -->

@@ -57,3 +57,7 @@ A segment whose drop scales with RDET makes part of the trigger a resistor ratio
 ## Mismatch
 
 `make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 13 to 16 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.69 to 1.83 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
+
+## EOS_FLAG at power-up
+
+With both supplies rising in 10 ns, EOS_FLAG rose to 0.34 V at ff_hot (0.26 of VDDL) before SHIFT had charged through its weak load (exploration, schematic). The function bench then read only from 0.5 us, so it did not see it. A 13 fF MIM capacitor from VDDL to SHIFT lifts SHIFT with the supply, and the glitch fell to at most 0.08 V over the five corners. The function bench now checks EOS_FLAG from power-up.
