@@ -24,7 +24,7 @@ First review
      - A hold set by MFB's square law and RDET's temperature coefficient spreads by more than 1 V. The 10 ohm release bench cannot see a low hold.
      - risk; breaks the hold budget
      - The hysteresis is referred to the detector. MFB pulls DET down through MCUT, which mirrors the string current 40 times, so the pair lets go when the string current falls. The plan's switched rhigh segment was not used (see S1).
-     - hold bench with a stiff rail, the project's row hold (3.84 to 4.79 V, 0.15 to 0.38 V under the trigger); make crossings. Open at ff_wcs_hot (3.47 V, listed in signoff/pending).
+     - hold bench with a stiff rail, the project's row hold (3.84 to 4.78 V, 0.17 to 0.38 V under the trigger); make crossings. Open at ff_wcs_hot (3.47 V, listed in signoff/pending).
    * - R3
      - DET's capacitance to VSS makes it lag VDD by about 1 V on a 10 ns edge, while a large capacitance to VDD slows its recovery after a pulse.
      - breaks quiet rows or release

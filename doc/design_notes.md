@@ -24,7 +24,7 @@ The segment is replaced by MTAIL, a diode-connected sg13_hv NMOS, which adds ten
 
 ## Latch too weak with a small mirror ratio
 
-With MCUT twice MTAIL, the pull-down of DET was limited to twice the string current, which collapses as DET falls. Under HBM the rail sat at 5.3 to 5.6 V at 50 ns against 5.0 V, and the function bench failed step 3 at three corners (exploration). A ratio of 40 (MCUT 80 um) holds the clamp on with the rail at 2.6 to 3.4 V, and gives 0.15 to 0.4 V of hysteresis.
+With MCUT twice MTAIL, the pull-down of DET was limited to twice the string current, which collapses as DET falls. Under HBM the rail sat at 5.3 to 5.6 V at 50 ns against 5.0 V, and the function bench failed step 3 at three corners (exploration). A ratio of 40 (MCUT 80 um) holds the clamp on with the rail at 2.6 to 3.4 V, and gives 0.17 to 0.38 V of hysteresis (sign-off run).
 
 ## Slow firing under HBM
 
