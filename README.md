@@ -68,7 +68,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation the string carries under 0.1 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current forty times, so the pull-down holds only while the string still carries current. The pair therefore lets go 0.17 to 0.38 V below the trigger (sign-off run, schematic). On an ESD edge the MIM capacitor lifts TAP and the clamp's own gate-drain capacitance lifts GATE within a few nanoseconds, which fires the pair before the string has settled.
+In normal operation at 3.3 V and 27 C the string carries about 85 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current forty times, so the pull-down holds only while the string still carries current. The pair therefore lets go 0.17 to 0.38 V below the trigger (sign-off run, schematic). On an ESD edge the MIM capacitor lifts TAP and the clamp's own gate-drain capacitance lifts GATE within a few nanoseconds, which fires the pair before the string has settled.
 
 ## Using it
 
