@@ -90,7 +90,7 @@ test:
 	[ $$failed -eq 0 ]
 
 CROSSINGS ?= ff_wcs_hot ss_bcs_cold ff_hot_low ss_cold
-CROSSING_BENCHES ?= trigger hold hbm release ramp_fast ramp_slow overshoot leak function
+CROSSING_BENCHES ?= trigger hold hbm release dc_release ramp_fast ramp_slow overshoot leak function
 
 crossings:
 	@mkdir -p build

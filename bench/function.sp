@@ -8,6 +8,7 @@ rsrc src vdd 10
 crail vdd 0 100p
 vcore core 0 pwl(0 0 10n {vddl})
 rcore core vddl 10
+ccore vddl 0 100p
 
 * HBM pulse at 2 us
 vesd esd 0 pwl(0 0 2u 0 2.01u 1000 2.11u 1000 2.12u 0)

@@ -7,8 +7,9 @@ vesd esd 0 pwl(0 0 10n 1000 110n 1000 120n 0)
 resd esd vdd 1.5k
 crail vdd 0 100p
 
-* core supply off, flag loaded
+* core supply off with its rail capacitance, flag loaded
 rcore vddl 0 10
+ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f

@@ -7,9 +7,10 @@ vsrc src 0 pwl(0 0 10n 3.6)
 rsrc src vdd 10
 crail vdd 0 100p
 
-* core supply and flag load
+* core supply with its rail capacitance, and the flag load
 vcore core 0 {vddl}
 rcore core vddl 10
+ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f

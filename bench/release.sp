@@ -11,9 +11,10 @@ crail vdd 0 100p
 vesd esd 0 pwl(0 0 5u 0 5.01u 1000 5.11u 1000 5.12u 0)
 resd esd vdd 1.5k
 
-* core supply and flag load
+* core supply with its rail capacitance, and the flag load
 vcore core 0 {vddl}
 rcore core vddl 10
+ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f

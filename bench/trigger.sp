@@ -7,9 +7,10 @@ vsrc src 0 pwl(0 0 5.5m 5.5)
 rsrc src vdd 10
 crail vdd 0 100p
 
-* core supply and flag load
+* core supply with its rail capacitance, and the flag load
 vcore core 0 {vddl}
 rcore core vddl 10
+ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
@@ -17,6 +18,9 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
+* tighten the solver and tie floating nodes through 100 Gohm, because it otherwise stops on the regeneration of the pair
+option reltol=1e-4 rshunt=1e11
+
 * save the drain current of every clamp device
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]

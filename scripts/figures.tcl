@@ -260,18 +260,51 @@ proc function {} {
     }
 }
 
+proc dc_release {} {
+    set current [column iclamp]
+    set phases {
+        1 0     10.1e-6 iclamp_36_ua
+        2 20e-6 30.1e-6 iclamp_33_ua
+        3 40e-6 50.1e-6 iclamp_30_ua
+    }
+
+    # Sample iclamp 1 us after each return
+    set samples {}
+    foreach {phase from to name} $phases {
+        lappend samples $name [expr {[value_at $current [expr {$to + 1e-6}]] * 1e6}]
+    }
+
+    # Count the phases that reach 10 mA
+    set fired 0
+    foreach {phase from to name} $phases {
+        set peak [maximum $current $from $to]
+        if {$peak >= 10e-3} {
+            incr fired
+        } else {
+            puts stderr [format "note: phase %d did not fire, iclamp peaked at %.4g mA between %g us and %g us" \
+                $phase [expr {$peak * 1e3}] [expr {$from * 1e6}] [expr {$to * 1e6}]]
+        }
+    }
+
+    figure fired $fired
+    foreach {name value} $samples {
+        figure $name $value
+    }
+}
+
 # Needed columns and figure command of each bench
 
 set benches {
-    trigger   {{vrail iclamp}             trigger}
-    hold      {{vrail iclamp}             hold}
-    hbm       {{vrail vgate iclamp}       hbm}
-    release   {{vrail iclamp}             release}
-    ramp_fast {{vrail vgate iclamp}       {quiet 10e-9}}
-    ramp_slow {{vrail vgate iclamp}       {quiet 100e-6}}
-    overshoot {{vrail vgate iclamp}       {quiet 10e-9 gate}}
-    leak      {{irail}                    leak}
-    function  {{vrail iclamp vflag vcore} function}
+    trigger    {{vrail iclamp}            trigger}
+    hold       {{vrail iclamp}            hold}
+    hbm        {{vrail vgate iclamp}      hbm}
+    release    {{vrail iclamp}            release}
+    ramp_fast  {{vrail vgate iclamp}      {quiet 10e-9}}
+    ramp_slow  {{vrail vgate iclamp}      {quiet 100e-6}}
+    overshoot  {{vrail vgate iclamp}      {quiet 10e-9 gate}}
+    leak       {{irail}                   leak}
+    function   {{vrail iclamp vflag vcore} function}
+    dc_release {{vrail iclamp}            dc_release}
 }
 
 lassign $argv bench path

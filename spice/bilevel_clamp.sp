@@ -14,9 +14,9 @@ xflag GATE VDDL EOS_FLAG VSS flag
 
 * wire estimates
 * DET runs short and over VDD metal, GATE spans the finger array
-cdet_up VDD DET 2f
-cdet_dn DET VSS 1f
-ctap TAP VSS 1f
-cgate GATE VSS 40f
+xwdet_up VDD DET cparasitic c=2f
+xwdet_dn DET VSS cparasitic c=1f
+xwtap TAP VSS cparasitic c=1f
+xwgate GATE VSS cparasitic c=40f
 
 .ends bilevel_clamp

@@ -16,6 +16,16 @@ xp3 TAP TAP n2 n2 sg13_hv_pmos w=0.5u l=3.5u ng=1
 * a diode adds only tens of mV per decade of string current, which keeps the detector steep
 xmtail TAP TAP VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 
+* string well junctions to the substrate, 10 fF each
+* the kit's n-well junction for a 2.3 um x 5.9 um well, which neither the MOS model nor the extraction carries
+xwell1 DET VSS cparasitic c=10f
+xwell2 n1 VSS cparasitic c=10f
+xwell3 n2 VSS cparasitic c=10f
+
+* DET bootstrap to VDD, about 60 fF
+* swamps the well junctions, so DET follows a 10 ns supply edge within a few hundred mV
+xcdet VDD DET cap_cmim w=6.3u l=6.3u
+
 * edge coupling onto TAP, about 25 fF
 * opens the cut device within the first nanoseconds of an ESD edge
 xcedge VDD TAP cap_cmim w=4u l=4u

@@ -14,9 +14,9 @@ xrg GATE VSS VSS rppd w=1u l=20u b=0
 * stays off at the 0.5 V that supply edges couple onto GATE
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
-* cut device, mirrors the string current 40 times
-* the latch lets go once the string current falls, which sets the hold 0.1 to 0.3 V under the trigger
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=80u l=1u ng=8
+* cut device, mirrors the string current 20 times
+* the latch lets go once the string current falls; at 40 times it stuck half on at ff_hot on a 10 ohm supply
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 
 * boost pull-up, four 10 um fingers
 * its gate rests exactly at VDD, so it adds no standby leakage

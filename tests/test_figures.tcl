@@ -204,6 +204,19 @@ set file [variant function_pass.dat function_no_clamp $changes]
 expect function_no_clamp function $file {fails 1} {{step 3 } {iclamp never rose}}
 refuse function_short {function function_short.dat} {do not reach}
 
+# DC release
+expect dc_release_all dc_release dc_release_all.dat \
+    {fired 3 iclamp_36_ua 250 iclamp_33_ua 15 iclamp_30_ua 0.6} {} {phase}
+expect dc_release_middle dc_release dc_release_middle.dat \
+    {fired 1 iclamp_36_ua 30 iclamp_33_ua 15 iclamp_30_ua 0.6} {{phase 1 } {phase 3 }} {{phase 2 } {\w+ = }}
+refuse dc_release_short {dc_release dc_release_short.dat} {do not reach}
+
+# Peak phase 1 exactly at 10 mA, then just below it
+set file [variant dc_release_all.dat dc_release_touch {5e-6 iclamp 10e-3 10e-6 iclamp 8e-3 10.1e-6 iclamp 5e-3}]
+expect dc_release_touch dc_release $file {fired 3 iclamp_36_ua 250 iclamp_33_ua 15 iclamp_30_ua 0.6} {} {phase}
+set file [variant dc_release_all.dat dc_release_below {5e-6 iclamp 9.99e-3 10e-6 iclamp 8e-3 10.1e-6 iclamp 5e-3}]
+expect dc_release_below dc_release $file {fired 2 iclamp_36_ua 250 iclamp_33_ua 15 iclamp_30_ua 0.6} {{phase 1 }} {{phase [23] }}
+
 # Run folder from SIGNOFF_DIR
 file copy -force [file join $cases leak.dat] [file join $scratch leak.dat]
 set env(SIGNOFF_DIR) $scratch

@@ -24,26 +24,30 @@ Figures from the sign-off run of 2026-12-24 (signoff run signoff/bilevel_clamp.t
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trigger | min 4.0, max 5.0 V | 4.64 | 4.95 | 4.52 | 4.57 | 4.22 |
-| trigger_mismatch | min 4.0 V | 4.6 to 4.67 | 4.9 to 4.98 | 4.48 to 4.57 | 4.53 to 4.61 | 4.17 to 4.27 |
-| hbm_clamp | max 5.0 V | 2.88 | 2.97 | 3.35 | 2.59 | 2.92 |
-| hbm_peak | max 6.5 V (stretch) | 6.38 | 6.28 | 6.81 | 6.08 | 6.59 |
-| quiet_fast_peak | max 5 mA | 0.0789 | 1.84e-03 | 0.179 | 0.0681 | 1.03 |
-| quiet_fast_settle | min -100, max 100 nA | 5.50e-10 | 2.03e-13 | -2.10e-08 | 7.64e-10 | 0 |
+| trigger | min 4.0, max 5.0 V | 4.63 | 4.94 | 4.52 | 4.57 | 4.22 |
+| trigger_mismatch | min 4.0 V | 4.6 to 4.66 | 4.91 to 4.96 | 4.48 to 4.55 | 4.54 to 4.59 | 4.17 to 4.25 |
+| hbm_clamp | max 5.0 V | 2.89 | 2.98 | 3.37 | 2.59 | 2.95 |
+| hbm_peak | max 6.5 V (stretch) | 6.17 | 6.08 | 6.69 | 5.78 | 6.4 |
+| quiet_fast_peak | max 5 mA | 0.0763 | 1.68e-03 | 0.178 | 0.066 | 1.1 |
+| quiet_fast_settle | min -100, max 100 nA | 7.26e-07 | 1.84e-10 | 1.90e-03 | 6.36e-10 | 1.10e-03 |
 | quiet_slow_peak | max 5 mA | 1.48e-07 | 3.50e-11 | 1.24e-05 | 4.35e-09 | 3.04e-04 |
-| quiet_slow_settle | min -100, max 100 nA | 5.50e-10 | -2.50e-15 | -2.50e-09 | 7.64e-10 | 0 |
-| quiet_overshoot_peak | max 5 mA | 0.216 | 8.65e-03 | 0.385 | 0.221 | 1.74 |
-| quiet_overshoot_settle | min -100, max 100 nA | 2.27e-07 | 5.77e-11 | 4.91e-04 | 7.61e-10 | 1.41e-03 |
-| release | max 100 uA | 1.46e-04 | 3.43e-08 | 0.0122 | 4.27e-06 | 0.287 |
+| quiet_slow_settle | min -100, max 100 nA | -6.00e-09 | -1.24e-12 | -1.92e-05 | -7.64e-10 | -8.90e-06 |
+| quiet_overshoot_peak | max 5 mA | 0.212 | 7.87e-03 | 0.395 | 0.216 | 1.94 |
+| quiet_overshoot_settle | min -100, max 100 nA | 1.67e-05 | 6.67e-10 | 0.0271 | 5.77e-08 | 0.274 |
+| release | max 100 uA | 1.46e-04 | 3.43e-08 | 0.0126 | 4.27e-06 | 0.29 |
 | leak_typical | max 0.2 uA | 0.0848 |  |  |  |  |
 | leak_fast_hot | max 10 uA |  |  |  |  | 5.45 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 3.54 | 4.99 | 2.71 | 3.76 | 2.46 |
+| flag_delay | max 20 ns (stretch) | 3.44 | 5.19 | 2.55 | 4.43 | 2.4 |
 | model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| hold | min 3.6 V | 4.36 | 4.78 | 4.19 | 4.33 | 3.84 |
-| live_hbm_clamp | max 5.0 V | 3.02 | 3.11 | 3.42 | 2.72 | 3.05 |
-| live_hbm_peak | max 6.5 V (stretch) | 7.56 | 7.99 | 7.56 | 7.49 | 7.12 |
+| hold | min 3.6 V | 4.39 | 4.81 | 4.12 | 4.39 | 3.77 |
+| dc_release_fired | min 3 | 3 | 3 | 3 | 3 | 3 |
+| dc_release_36 | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0127 | 4.34e-06 | 0.301 |
+| dc_release_33 | max 100 uA | 1.26e-04 | 2.86e-08 | 0.0107 | 3.54e-06 | 0.192 |
+| dc_release_30 | max 100 uA | 1.08e-04 | 2.35e-08 | 9.59e-03 | 2.89e-06 | 0.161 |
+| live_hbm_clamp | max 5.0 V | 3.74 | 4.8 | 3.53 | 4.11 | 3.26 |
+| live_hbm_peak | max 6.5 V (stretch) | 7.45 | 7.83 | 7.49 | 7.35 | 7.05 |
 <!-- results end -->
 
 The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Two rows miss at the crossings of MOS and resistor corners, which are not among the locked corners. They are listed in signoff/pending and described in doc/design_notes.md.
