@@ -23,27 +23,27 @@ First review
    * - R2
      - A hold set by MFB's square law and RDET's temperature coefficient spreads by more than 1 V. The 10 ohm release bench cannot see a low hold.
      - risk; breaks the hold budget
-     - The hysteresis is referred to the detector. MFB pulls DET down through MCUT, which mirrors the string current 40 times, so the pair lets go when the string current falls. The plan's switched rhigh segment was not used (see S1).
-     - hold bench with a stiff rail, the project's row hold (3.84 to 4.78 V, 0.17 to 0.38 V under the trigger); make crossings. Open at ff_wcs_hot (3.47 V, listed in signoff/pending).
+     - The hysteresis is referred to the detector. MFB pulls DET down through MCUT, which mirrors the string current 20 times, so the pair lets go when the string current falls. The plan's switched rhigh segment was not used (see S1).
+     - hold bench with a stiff rail, the project's row hold (3.77 to 4.81 V, 0.13 to 0.45 V under the trigger); dc_release bench (see V2); make crossings. Open at ff_wcs_hot (3.37 V, listed in signoff/pending).
    * - R3
      - DET's capacitance to VSS makes it lag VDD by about 1 V on a 10 ns edge, while a large capacitance to VDD slows its recovery after a pulse.
      - breaks quiet rows or release
-     - RDET is drawn over an n-well tied to VDD, MP's gate bootstraps to VDD, the first string well and MFB's drain are small.
-     - ramp_fast and overshoot at ff_hot (1.03 mA and 1.74 mA peak), release at ss_cold (3.4e-8 uA). The extracted DET capacitance is not checked yet (layout_top).
+     - RDET is drawn over an n-well tied to VDD, MP's gate bootstraps to VDD, and a 60 fF MIM capacitor from VDD to DET swamps the string well junctions (see V3).
+     - ramp_fast and overshoot at ff_hot (1.10 mA and 1.94 mA peak), release at ss_cold (3.4e-8 uA). The extracted DET capacitance is not checked yet (layout_top).
    * - R4
      - At 3.9 V with the trigger at its low edge, the edge lag and coupled GATE start MFB, and the pair latches if the hold is under 3.9 V.
      - breaks quiet_overshoot rows
      - MFB has a 1 um channel and a threshold above the 0.5 V that the 3.9 V edge couples onto GATE, so the pair does not start.
-     - make mc: overshoot at ff_hot over 30 fixed-seed samples peaks at 1.69 to 1.83 mA with GATE at most 0.49 V.
+     - make mc: overshoot at ff_hot over 30 fixed-seed samples peaks at 1.90 to 2.02 mA with GATE at most 0.49 V.
    * - R5
      - A detector sized for leakage needs 15 to 50 ns to pull DET down, while an unpowered HBM rail passes 6.5 V 0.6 ns after the trigger crossing.
      - breaks hbm_peak; risk to hbm_clamp
      - A 25 fF MIM capacitor on TAP opens MCUT within nanoseconds of an edge, and a boost pull-up charges GATE. RG times Cgd is about 2.5 ns, above the plan's 0.5 to 0.75 ns, because a smaller RG let MP leak at ff_hot.
-     - hbm bench prints fire_ns (2.1 to 2.6 ns) and vdg_peak_v (at most 5.5 V); rows hbm_clamp (at most 3.35 V) and hbm_peak (stretch, 6.81 V at ss_hot, listed).
+     - hbm bench prints fire_ns (1.9 to 2.2 ns) and vdg_peak_v (at most 5.4 V); rows hbm_clamp (at most 3.37 V) and hbm_peak (stretch, 6.69 V at ss_hot, listed).
    * - R6
      - After the first crossing the trigger ramp keeps going, and the latched clamp cycles for about 1 ms on each run.
      - risk to CI time and the solver
-     - The trigger bench stops just past 10 mA, with a 0.5 us maximum step. With no crossing the figure is the highest rail voltage reached, which fails the row.
+     - The trigger bench stops just past 10 mA, with a 0.5 us maximum step and a tighter solver tolerance. With no crossing the figure is the highest rail voltage reached, which fails the row.
      - trigger bench; the whole sign-off run takes about 1.5 minutes on 8 cores.
    * - R7
      - rhigh moves the trigger current by 25% either way, so fast MOS with wcs rhigh hot gives about 3.9 V and slow MOS with bcs rhigh cold about 5.0 V.
@@ -67,14 +67,54 @@ Second reading
      - MFB switching a rhigh segment at the foot of the string moves DET at about 4 mV/ns, so the pair takes about 80 ns to fire, and the segment adds at most 0.35 V of MP overdrive.
      - breaks hbm_clamp
      - MFB pulls DET directly, cut by MCUT, and a boost pull-up whose gate rests at VDD drives GATE. The segment was not built.
-     - hbm bench: the rail is 2.6 to 3.4 V at 50 ns, and fire_ns is 2.1 to 2.6 ns.
+     - hbm bench: the rail is 2.6 to 3.4 V at 50 ns, and fire_ns is 1.9 to 2.2 ns.
    * - S2
      - On a live 3.6 V rail the supply resistor takes the HBM current, so the rail rises at about 0.67 V/ns, too slowly for coupled firing, and no row checks the rail.
      - risk; no row
      - The release bench prints the live rail at 50 ns and its peak, with the project's rows live_hbm_clamp and live_hbm_peak (stretch).
-     - live_hbm_clamp met (at most 3.42 V); live_hbm_peak missed (7.1 to 8.0 V), listed in signoff/pending.
+     - live_hbm_clamp met (at most 4.80 V, at ss_cold); live_hbm_peak missed (7.05 to 7.83 V), listed in signoff/pending.
    * - S3
      - Sign-off lists only the leaves, so a top layout that swaps DET and GATE, or adds 20 fF to DET, passes every check.
      - breaks the extracted rows once drawn
      - A configuration of kind analog for the top cell, with DRC, LVS and the binding benches on its extracted netlist.
      - Not built yet; layout_top in signoff/pending.
+
+Review of the changed plan
+--------------------------
+
+The detector, thyristor and clamp changed after the first cut (a mirrored tail, edge coupling, a boost pull-up, a split clamp). A reviewer with no part in the changes read the requirements, the first plan and a list of the changes, rebuilt the circuit in a deck of its own, and reported the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The trigger budget does not close at the resistor crossings: 3.71 V at fast MOS with wcs rhigh at 125 C, 5.31 V at slow MOS with bcs rhigh at -40 C. At the low crossing the 3.9 V overshoot fires the clamp and it stays on at 3.6 V.
+     - breaks trigger, quiet, release and hold at a crossing
+     - None found yet. A longer string and tail move the devices toward ZTC but widen the rhigh term.
+     - make crossings; crossing_ff_wcs_hot and crossing_ss_bcs_cold in signoff/pending.
+   * - V2
+     - At ff_hot, after 10 us at 4.6 V the supply returns to 3.6 V through 10 ohm and the clamp settles half on at 29 mA with the rail at 3.31 V. The stiff hold bench releases at 3.85 V and cannot see this state.
+     - breaks release on a live supply at a locked corner
+     - MCUT mirrors the string current 20 times instead of 40, which lets the pair go at every locked corner.
+     - dc_release bench: rows dc_release_fired, dc_release_36, dc_release_33 and dc_release_30 (at most 0.30 uA at ff_hot). Open at ff_wcs_hot (crossing_ff_wcs_hot).
+   * - V3
+     - Each string device's n-well junction (a few fF) sits on DET, n1 or n2, and neither the MOS model nor the extraction carries it. With 6 to 8 fF per node the ff_hot overshoot and the 10 ns ramp fire the clamp.
+     - breaks the quiet rows
+     - 10 fF well junctions are in the detector schematic, and a 60 fF MIM capacitor from VDD to DET keeps DET on VDD through the edges.
+     - ramp_fast and overshoot at every corner with the junctions in (at most 1.94 mA at ff_hot). The extracted netlist still leaves the wells out (layout_detector).
+   * - V4
+     - Leakage at 3.6 V, 125 C, fast MOS is 5.45 uA with bcs rhigh but 21.7 uA with wcs rhigh, because MP conducts in standby.
+     - breaks leak_fast_hot at a crossing
+     - Follows from V1.
+     - make crossings; crossing_ff_wcs_hot in signoff/pending.
+   * - V5
+     - The unpowered HBM peak is 6.86 V at ss_hot against the 6.5 V stretch row.
+     - minor (stretch)
+     - None; the stronger turn-on would have to be checked against V3.
+     - hbm_peak (6.69 V at ss_hot after V3's fix), stretch_hbm_peak in signoff/pending.

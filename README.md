@@ -67,12 +67,12 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, 2.7 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), 25 fF MIM edge capacitor | sets the trigger at about 0.4 uA of string current and mirrors the string current to the thyristor |
+| detector | spice/detector.sp | RDET (rhigh, 2.7 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), MIM capacitors of 60 fF on DET and 25 fF on TAP, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
 | thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation at 3.3 V and 27 C the string carries about 85 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current forty times, so the pull-down holds only while the string still carries current. The pair therefore lets go 0.17 to 0.38 V below the trigger (sign-off run, schematic). On an ESD edge the MIM capacitor lifts TAP and the clamp's own gate-drain capacitance lifts GATE within a few nanoseconds, which fires the pair before the string has settled.
+In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current twenty times, so the pull-down holds only while the string still carries current. The pair therefore lets go 0.13 to 0.45 V below the trigger (sign-off run, schematic). On an ESD edge the MIM capacitor lifts TAP and the clamp's own gate-drain capacitance lifts GATE within a few nanoseconds, which fires the pair before the string has settled.
 
 ## Using it
 
@@ -106,14 +106,15 @@ tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bi
 
 ## Benches
 
-Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, the rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the sum of the drain currents of the 16 clamp devices. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
+Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, each rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the sum of the drain currents of the 16 clamp devices. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
 
 | bench | stimulus | figures |
 |---|---|---|
-| trigger | rail ramped at 1 V/ms through 10 ohm, stopped past the first 10 mA | vtrig_v |
+| trigger | rail ramped at 1 V/ms through 10 ohm, stopped past the first 10 mA | vtrig_v, istring_33_na, istring_trig_na |
 | hold | stiff rail to 5.2 V, then down at 1 V/ms | vhold_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
 | release | the HBM pulse on a rail held at 3.6 V through 10 ohm | iclamp_1us_ua, live_50ns_v, live_peak_v |
+| dc_release | the pair fired three times from 5.5 V through 10 ohm, the supply returned to 3.6, 3.3 and 3.0 V | fired, iclamp_36_ua, iclamp_33_ua, iclamp_30_ua |
 | ramp_fast | 0 to 3.6 V in 10 ns | ipeak_ma, settle_na |
 | ramp_slow | 0 to 3.6 V in 100 us | ipeak_ma, settle_na |
 | overshoot | 0 to 3.9 V in 10 ns, 1 us at 3.9 V, down to 3.6 V | ipeak_ma, settle_na, gate_peak_v |

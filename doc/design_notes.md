@@ -10,7 +10,7 @@ The clamp is now 16 devices of ten fingers. With it the eight-corner set of tran
 
 ## Trigger bench stops at the latch
 
-The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150 mismatch runs, at the moment the pair regenerates and the clamp discharges the 100 pF rail. The solver had been taking steps of up to 110 us across the ramp. A maximum step of 0.5 us in the trigger and hold benches removed the stop in two whole sign-off runs. The failure is sensitive to small changes of the circuit, so a stop of this kind after a later change should be read as a solver fault first.
+The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150 mismatch runs, at the moment the pair regenerates and the clamp discharges the 100 pF rail, and the hold bench stopped on VDDL when the pair let go. The trigger and hold benches now take a maximum step of 0.5 us, a relative tolerance of 1e-4 and a 100 Gohm shunt on every node (`rshunt`), and every bench puts 100 pF on VDDL as on VDD. Other benches stay at 1e-3, because 1e-4 stopped the HBM bench at six of eight corners. The failure is sensitive to small changes of the circuit, so a stop of this kind after a later change should be read as a solver fault first.
 
 ## MP leaks at ff_hot
 
@@ -20,43 +20,51 @@ With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (expl
 
 With a 1.1 Mohm rhigh segment at the foot of the string, trigger and leakage could not both be met (exploration, eleven variants of MP width and length, RG, RDET and string length). A trigger under 5.0 V at ss_cold always came with more than 10 uA at ff_hot. The segment's drop is linear in the string current, so it added 0.44 V per e-fold of current and flattened the detector.
 
-The segment is replaced by MTAIL, a diode-connected sg13_hv NMOS, which adds tens of millivolts per decade. MCUT mirrors it. Leakage at ff_hot fell to 5.45 uA and at tt to 0.085 uA (sign-off run, schematic).
+The segment is replaced by MTAIL, a diode-connected sg13_hv NMOS, which adds tens of millivolts per decade. MCUT mirrors it. Leakage at ff_hot fell to 5.45 uA and at tt to 0.085 uA (sign-off run, schematic), and the string current at 3.3 V, 27 C is 84 nA against 239 nA at the trigger.
 
-## Latch too weak with a small mirror ratio
+## Mirror ratio
 
-With MCUT twice MTAIL, the pull-down of DET was limited to twice the string current, which collapses as DET falls. Under HBM the rail sat at 5.3 to 5.6 V at 50 ns against 5.0 V, and the function bench failed step 3 at three corners (exploration). A ratio of 40 (MCUT 80 um) holds the clamp on with the rail at 2.6 to 3.4 V, and gives 0.17 to 0.38 V of hysteresis (sign-off run).
+With MCUT twice MTAIL, the pull-down of DET was limited to twice the string current, which collapses as DET falls. Under HBM the rail sat at 5.3 to 5.6 V at 50 ns against 5.0 V, and the function bench failed step 3 at three corners (exploration). A ratio of 40 (MCUT 80 um) held the clamp on with the rail at 2.6 to 3.4 V.
+
+A review of the changed plan then found that at ff_hot, with the ratio at 40, a pair fired by a DC overvoltage settles half on (about 29 mA) when the supply returns to 3.6 V through 10 ohm. The stiff-rail hold bench cannot see this, because a stiff rail does not sag. With the well junctions of the next note in the schematic, the release bench showed the same state at ff_hot (27 mA one microsecond after the pulse, exploration). At a ratio of 20 (MCUT 40 um) the pair lets go at every locked corner, and the new dc_release bench checks it at 3.6, 3.3 and 3.0 V (at most 0.30 uA, sign-off run). A ratio of 10 lost the function bench's step 3 at ss_cold (exploration).
+
+## Well junctions
+
+Each string device sits in its own n-well tied to its source, so its well junction to the substrate loads DET, n1 or n2. The PSP model has no well diode, and Magic's extraction of the kit leaves n-wells out, so no netlist carried it. The kit's n-well junction model gives 14 fF at 0 V and 8 fF at 3 V for a 2.3 um x 5.9 um well. With these junctions in the schematic, the 3.9 V overshoot fired the clamp at tt, ss_hot and ff_hot (up to 187 mA) and the 10 ns ramp fired it at ff_hot (exploration).
+
+The detector now carries a 10 fF estimate on each of the three nodes, and a 60 fF MIM capacitor from VDD to DET keeps DET on VDD through the edge. The overshoot peak is back to 1.94 mA at ff_hot (sign-off run). Tying the string wells to VDD instead removed the coupling but added body effect, which spread the trigger from 4.14 to 5.18 V over the corners with two devices and above 5.5 V with three (exploration). By hand, RDET (about 4.3 Mohm at ss_cold) times the capacitance of DET (about 125 fF) is now about 0.5 us, over the plan's 0.4 us. The release rows still hold at ss_cold (3.4e-8 uA).
 
 ## Slow firing under HBM
 
-The first cut fired 10 to 14 ns after the clamp passed 10 mA and let the unpowered rail peak at 7.2 to 8.2 V (sign-off run, schematic). MCUT waited for the string to charge its wells before it could conduct, and MP alone charged the 3 pF gate. Two changes brought the firing time to 2.1 to 2.6 ns and the peak to 6.1 to 6.8 V. A 25 fF MIM capacitor from VDD to TAP opens MCUT within the first nanoseconds of an edge. A boost pull-up MBOOST, whose gate rests exactly at VDD through RBOOST, charges GATE once MFBB pulls BOOST down. Neither changes the quiet rows, whose worst peak stayed at 1.74 mA (overshoot, ff_hot).
+The first cut fired 10 to 14 ns after the clamp passed 10 mA and let the unpowered rail peak at 7.2 to 8.2 V (sign-off run, schematic). MCUT waited for the string to charge its wells before it could conduct, and MP alone charged the 3 pF gate. Two changes brought the firing time to 1.9 to 2.2 ns and the peak to 5.8 to 6.7 V (sign-off run after the well-junction fix). A 25 fF MIM capacitor from VDD to TAP opens MCUT within the first nanoseconds of an edge. A boost pull-up MBOOST, whose gate rests exactly at VDD through RBOOST, charges GATE once MFBB pulls BOOST down. Neither changed the quiet rows, whose worst peak stayed under 2 mA (overshoot, ff_hot).
 
-The peak still misses the 6.5 V stretch row at ss_hot (6.81 V) and ff_hot (6.59 V). On the live 3.6 V rail the HBM edge rises at about 0.67 V/ns, so the coupled paths do less, and the peak is 7.1 to 8.0 V. Both rows are stretch rows and stand in signoff/pending.
+The peak still misses the 6.5 V stretch row at ss_hot (6.69 V). On the live 3.6 V rail the HBM edge rises at about 0.67 V/ns, so the coupled paths do less, and the peak is 7.1 to 7.8 V. There DET follows VDD through its 60 fF to VDD, which the string cannot pull down at that rate, so firing waits for the rail level. Both rows are stretch rows and stand in signoff/pending.
 
 ## Resistor crossings
 
-`make crossings` runs every bench at fast MOS with wcs resistors at 125 C (ff_wcs_hot), slow MOS with bcs resistors at -40 C (ss_bcs_cold), fast and hot at 3.0 V, and slow and cold. The last two pass every binding row. The first two miss:
+`make crossings` runs every bench at fast MOS with wcs resistors at 125 C (ff_wcs_hot), slow MOS with bcs resistors at -40 C (ss_bcs_cold), fast and hot at 3.0 V, and slow and cold. The last two pass every binding row. The first two miss (schematic, with the well junctions):
 
 | crossing | trigger | hold | other rows missed |
 |---|---|---|---|
-| ff_wcs_hot | 3.72 V | 3.47 V | release, quiet_overshoot, leak (21.7 uA), function |
+| ff_wcs_hot | 3.72 V | 3.37 V | quiet_fast_peak (147 mA), quiet_overshoot (219 mA), release and dc_release_36 (about 31 mA), leak (21.7 uA), function (4 steps) |
 | ss_bcs_cold | 5.29 V | never fires at 5.2 V | none |
 
-The rhigh sheet resistance of the kit spans 1020 to 1700 ohm/sq from bcs to wcs, a factor of 1.67. The string current at the trigger is u_t / RDET, so it moves by the same factor, and the three ZTC-biased string devices move the trigger by about 0.25 V each. At ff_wcs_hot the hold falls under 3.6 V, so the pair stays latched on a 3.6 V supply after an event.
+The rhigh sheet resistance of the kit spans 1020 to 1700 ohm/sq from bcs to wcs, a factor of 1.67. The string current at the trigger is u_t / RDET, so it moves by the same factor, and the three ZTC-biased string devices move the trigger by about 0.25 V each. At ff_wcs_hot the trigger falls under the 3.9 V overshoot and the hold under 3.6 V, so the pair fires on supply edges and stays latched.
 
-These attempts did not close the gap (exploration, seven corners each):
+These attempts did not close the gap (exploration, seven corners each, before the well junctions were added):
 
 | attempt | trigger range over the seven corners |
 |---|---|
-| MTAIL with MCUT at 40 times, string 0.5 um / 3.5 um (current design) | 3.72 to 5.29 V |
+| MTAIL with MCUT at 40 times, string 0.5 um / 3.5 um | 3.72 to 5.29 V |
 | 1.1 Mohm rhigh segment above MTAIL, string 0.5 um / 3 um | 3.84 V to no trigger by 5.5 V |
 | 2.2 Mohm rhigh segment above MTAIL, string 0.5 um / 2.5 um | 3.95 V to no trigger by 5.5 V |
 | four string devices of 1 um / 1 um in weak inversion | 3.42 V to no trigger by 5.5 V |
 
-A segment whose drop scales with RDET makes part of the trigger a resistor ratio, but it softens the detector again. A weak-inversion string is less sensitive to the current, but its trigger fell from 4.62 V at ff_cold to 3.76 V at ff_hot, about 1.3 mV/K per device. Both crossings stand in signoff/pending. The earlier design with the rhigh foot segment gave 4.07 V at ff_wcs_hot and 5.29 V at ss_bcs_cold.
+A segment whose drop scales with RDET makes part of the trigger a resistor ratio, but it softens the detector again. A weak-inversion string is less sensitive to the current, but its trigger fell from 4.62 V at ff_cold to 3.76 V at ff_hot, about 1.3 mV/K per device. Both crossings stand in signoff/pending. The first cut, with an rhigh foot segment, gave 4.07 V at ff_wcs_hot and 5.29 V at ss_bcs_cold.
 
 ## Mismatch
 
-`make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 13 to 16 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.69 to 1.83 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
+`make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 9 to 12 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.90 to 2.02 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
 
 ## EOS_FLAG at power-up
 
