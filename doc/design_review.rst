@@ -44,7 +44,7 @@ First review
      - After the first crossing the trigger ramp keeps going, and the latched clamp cycles for about 1 ms on each run.
      - risk to CI time and the solver
      - The trigger bench stops just past 10 mA, with a 0.5 us maximum step and a tighter solver tolerance. With no crossing the figure is the highest rail voltage reached, which fails the row.
-     - trigger bench; the whole sign-off run takes about 1.5 minutes on 8 cores.
+     - trigger bench; the whole sign-off run takes about four minutes on 8 cores.
    * - R7
      - rhigh moves the trigger current by 25% either way, so fast MOS with wcs rhigh hot gives about 3.9 V and slow MOS with bcs rhigh cold about 5.0 V.
      - breaks trigger at the crossings

@@ -94,7 +94,7 @@ Run the whole test, as CI does:
 make test
 ```
 
-This runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about five minutes on 8 cores.
+This runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about four minutes on 8 cores.
 
 Two longer runs are kept outside CI. `make mc` runs 30 fixed-seed mismatch samples of the trigger at every corner and of the overshoot at ff_hot. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 
