@@ -19,12 +19,12 @@ First review
      - A ZTC-biased string loses only about 0.45 V between 3.3 V and the trigger, so with 15 uA at the trigger it leaks 3 to 9 uA at 3.3 V, 27 C.
      - breaks leak_typical
      - String current at the trigger near 0.4 uA, set by a 2.7 Mohm RDET. The foot of the string is a diode-connected NMOS, which keeps the detector steep.
-     - leak bench, rows leak_typical (0.085 uA) and leak_fast_hot (5.45 uA); the trigger bench prints istring_33_na and istring_trig_na (84 nA and 283 nA at tt).
+     - leak bench, rows leak_typical (0.085 uA) and leak_fast_hot (5.45 uA). The trigger bench prints istring_33_na and istring_trig_na (84 nA and 283 nA at tt).
    * - R2
      - A hold set by MFB's square law and RDET's temperature coefficient spreads by more than 1 V. The 10 ohm release bench cannot see a low hold.
-     - risk; breaks the hold budget
+     - risk, breaks the hold budget
      - The hysteresis is referred to the detector. MFB pulls DET down through MCUT, which mirrors the string current 20 times, so the pair lets go when the string current falls. The plan's switched rhigh segment was not used (see S1).
-     - hold bench with a stiff rail, the project's row hold (3.77 to 4.81 V, 0.13 to 0.45 V under the trigger); dc_release bench (see V2); make crossings. Open at ff_wcs_hot (3.37 V, listed in signoff/pending).
+     - hold bench with a stiff rail, the project's row hold (3.77 to 4.81 V, 0.13 to 0.45 V under the trigger), the dc_release bench (see V2) and make crossings. Open at ff_wcs_hot (3.37 V, listed in signoff/pending).
    * - R3
      - DET's capacitance to VSS makes it lag VDD by about 1 V on a 10 ns edge, while a large capacitance to VDD slows its recovery after a pulse.
      - breaks quiet rows or release
@@ -37,14 +37,14 @@ First review
      - make mc: overshoot at ff_hot over 30 fixed-seed samples peaks at 1.90 to 2.02 mA with GATE at most 0.49 V.
    * - R5
      - A detector sized for leakage needs 15 to 50 ns to pull DET down, while an unpowered HBM rail passes 6.5 V 0.6 ns after the trigger crossing.
-     - breaks hbm_peak; risk to hbm_clamp
+     - breaks hbm_peak, risk to hbm_clamp
      - A 25 fF MIM capacitor on TAP opens MCUT within nanoseconds of an edge, and a boost pull-up charges GATE. RG times Cgd is about 2.5 ns, above the plan's 0.5 to 0.75 ns, because a smaller RG let MP leak at ff_hot.
-     - hbm bench prints fire_ns (1.9 to 2.2 ns) and vdg_peak_v (at most 5.4 V); rows hbm_clamp (at most 3.37 V) and hbm_peak (stretch, 6.69 V at ss_hot, listed).
+     - hbm bench prints fire_ns (1.9 to 2.2 ns) and vdg_peak_v (at most 5.4 V), rows hbm_clamp (at most 3.37 V) and hbm_peak (stretch, 6.69 V at ss_hot, listed).
    * - R6
      - After the first crossing the trigger ramp keeps going, and the latched clamp cycles for about 1 ms on each run.
      - risk to CI time and the solver
      - The trigger bench stops just past 10 mA, with a 0.5 us maximum step and a tighter solver tolerance. With no crossing the figure is the highest rail voltage reached, which fails the row.
-     - trigger bench; the whole sign-off run takes about four minutes on 8 cores.
+     - trigger bench. The whole sign-off run takes about four minutes on 8 cores.
    * - R7
      - rhigh moves the trigger current by 25% either way, so fast MOS with wcs rhigh hot gives about 3.9 V and slow MOS with bcs rhigh cold about 5.0 V.
      - breaks trigger at the crossings
@@ -70,14 +70,14 @@ Second reading
      - hbm bench: the rail is 2.6 to 3.4 V at 50 ns, and fire_ns is 1.9 to 2.2 ns.
    * - S2
      - On a live 3.6 V rail the supply resistor takes the HBM current, so the rail rises at about 0.67 V/ns, too slowly for coupled firing, and no row checks the rail.
-     - risk; no row
+     - risk, no row
      - The release bench prints the live rail at 50 ns and its peak, with the project's rows live_hbm_clamp and live_hbm_peak (stretch).
-     - live_hbm_clamp met (at most 4.80 V, at ss_cold); live_hbm_peak missed (7.05 to 7.83 V), listed in signoff/pending.
+     - live_hbm_clamp met (at most 4.80 V, at ss_cold), live_hbm_peak missed (7.05 to 7.83 V), listed in signoff/pending.
    * - S3
      - Sign-off lists only the leaves, so a top layout that swaps DET and GATE, or adds 20 fF to DET, passes every check.
      - breaks the extracted rows once drawn
      - A configuration of kind analog for the top cell, with DRC, LVS and the binding benches on its extracted netlist.
-     - Not built yet; layout_top in signoff/pending.
+     - Not built yet. layout_top stands in signoff/pending.
 
 Review of the changed plan
 --------------------------
@@ -97,7 +97,7 @@ The detector, thyristor and clamp changed after the first cut (a mirrored tail, 
      - The trigger budget does not close at the resistor crossings: 3.71 V at fast MOS with wcs rhigh at 125 C, 5.31 V at slow MOS with bcs rhigh at -40 C. At the low crossing the 3.9 V overshoot fires the clamp and it stays on at 3.6 V.
      - breaks trigger, quiet, release and hold at a crossing
      - None found yet. A longer string and tail move the devices toward ZTC but widen the rhigh term.
-     - make crossings; crossing_ff_wcs_hot and crossing_ss_bcs_cold in signoff/pending.
+     - make crossings, with crossing_ff_wcs_hot and crossing_ss_bcs_cold in signoff/pending.
    * - V2
      - At ff_hot, after 10 us at 4.6 V the supply returns to 3.6 V through 10 ohm and the clamp settles half on at 29 mA with the rail at 3.31 V. The stiff hold bench releases at 3.85 V and cannot see this state.
      - breaks release on a live supply at a locked corner
@@ -112,9 +112,9 @@ The detector, thyristor and clamp changed after the first cut (a mirrored tail, 
      - Leakage at 3.6 V, 125 C, fast MOS is 5.45 uA with bcs rhigh but 21.7 uA with wcs rhigh, because MP conducts in standby.
      - breaks leak_fast_hot at a crossing
      - Follows from V1.
-     - make crossings; crossing_ff_wcs_hot in signoff/pending.
+     - make crossings, with crossing_ff_wcs_hot in signoff/pending.
    * - V5
      - The unpowered HBM peak is 6.86 V at ss_hot against the 6.5 V stretch row.
      - minor (stretch)
-     - None; the stronger turn-on would have to be checked against V3.
+     - None. A stronger turn-on would have to be checked against V3.
      - hbm_peak (6.69 V at ss_hot after V3's fix), stretch_hbm_peak in signoff/pending.

@@ -2,12 +2,12 @@
 
 .subckt detector VDD DET TAP VSS
 
-* sense resistor, 2.7 Mohm drawn over an n-well tied to VDD
-* about 0.4 uA through it opens MP, and the well puts its capacitance on VDD
+* sense resistor, about 3 Mohm, drawn over an n-well tied to VDD
+* about 0.25 uA through it opens MP, and the well puts its capacitance on VDD
 xrdet VDD DET VDD rhigh w=0.5u l=1000u b=0
 
 * string, each device in its own n-well
-* W/L of 0.14 keeps the devices near their ZTC current at the trigger
+* W/L of 0.14 centres the trigger near 4.6 V, with the devices a little under their ZTC current
 xp1 n1 n1 DET DET sg13_hv_pmos w=0.5u l=3.5u ng=1
 xp2 n2 n2 n1 n1 sg13_hv_pmos w=0.5u l=3.5u ng=1
 xp3 TAP TAP n2 n2 sg13_hv_pmos w=0.5u l=3.5u ng=1

@@ -15,7 +15,7 @@ xrg GATE VSS VSS rppd w=1u l=20u b=0
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
 * cut device, mirrors the string current 20 times
-* the latch lets go once the string current falls; at 40 times it stuck half on at ff_hot on a 10 ohm supply
+* the latch lets go once the string current falls, and at 40 times it stuck half on at ff_hot on a 10 ohm supply
 xmcut CUT TAP VSS VSS sg13_hv_nmos w=40u l=1u ng=4
 
 * boost pull-up, four 10 um fingers

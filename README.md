@@ -67,7 +67,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, 2.7 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), MIM capacitors of 60 fF on DET and 25 fF on TAP, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
+| detector | spice/detector.sp | RDET (rhigh, about 3 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), MIM capacitors of 60 fF on DET and 25 fF on TAP, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
 | thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
