@@ -12,7 +12,7 @@ CONFIG ?= signoff/bilevel_clamp.toml
 
 LOGS := build/test
 
-.PHONY: sim test crossings mc clean mc layout lvs pex model datasheet
+.PHONY: sim test crossings mc clean layout lvs pex model datasheet
 
 sim:
 	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
