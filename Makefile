@@ -90,7 +90,7 @@ test:
 	[ $$failed -eq 0 ]
 
 CROSSINGS ?= ff_wcs_hot ss_bcs_cold ff_hot_low ss_cold
-CROSSING_BENCHES ?= trigger hold hbm release dc_release ramp_fast ramp_slow overshoot leak function
+CROSSING_BENCHES ?= trigger trigger_temp hold hbm release dc_release ramp_fast ramp_slow overshoot edges step leak function
 
 crossings:
 	@mkdir -p build
@@ -106,17 +106,24 @@ crossings:
 	grep -E '^row .*(missed|not measured)' $$log || echo "crossings: none"
 
 MC_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+MC_SAMPLES ?= 100
 
+# Each line is a bench and the corners it runs at, with its worst sample printed
 mc:
 	@mkdir -p build
 	log=build/mc.log
 	: > $$log
-	for corner in $(MC_CORNERS); do
-		echo "mc: trigger at $$corner, 30 fixed-seed samples" | tee -a $$log
-		signoff sim $(CONFIG) trigger --corner $$corner --samples 30 </dev/null 2>&1 | tee -a $$log
+	corners=$$(echo $(MC_CORNERS) | tr ' ' ,)
+	runs="trigger:$$corners hold:$$corners edges:ff_hot,ff_cold release:ss_cold dc_release:ff_hot"
+	for run in $$runs; do
+		bench=$${run%%:*}
+		for corner in $$(echo $${run#*:} | tr , ' '); do
+			echo "mc: $$bench at $$corner, $(MC_SAMPLES) fixed-seed samples" | tee -a $$log
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples $(MC_SAMPLES) </dev/null 2>&1 | tee -a $$log
+		done
 	done
-	echo "mc: overshoot at ff_hot, 30 fixed-seed samples" | tee -a $$log
-	signoff sim $(CONFIG) overshoot --corner ff_hot --samples 30 </dev/null 2>&1 | tee -a $$log
+	echo "mc: worst samples, as lowest..highest of each figure"
+	grep -E '^[a-z_]+ [a-z_]+ mismatch:' $$log || { echo "mc: no mismatch line found in $$log"; exit 1; }
 	grep -qE '^row .*(missed|not measured)' $$log && { echo "mc: rows missed, see $$log"; exit 1; } || echo "mc: no row missed"
 
 layout lvs pex model datasheet:

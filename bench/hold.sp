@@ -2,40 +2,54 @@
 
 .include ../spice/bilevel_clamp.sp
 
-* stiff rail: fire the pair at 5.2 V, then ramp down at 1 V/ms
-vsrc vdd 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+* fire the pair at 5.2 V, then ramp down at 1 V/ms
+* one clamp on the stiff source, one through 10 ohm, each rail with 100 pF
+vstiff stiff 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+vsrc src 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+cstiff stiff 0 100p
+rsrc src vdd 10
 crail vdd 0 100p
 
-* core supply with its rail capacitance, and the flag load
+* core supply with its rail capacitance, and the flag loads
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+xdut stiff 0 vddl flag_stiff bilevel_clamp
+xload_stiff flag_stiff_b flag_stiff vddl 0 sg13g2_inv_1
+cflag_stiff flag_stiff 0 20f
+xsup vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
-.save v(vdd)
-
 .control
-* tighten the solver and tie floating nodes through 100 Gohm, because it otherwise stops on the release of the pair
-option reltol=1e-4 rshunt=1e11
+set wr_singlescale
+set wr_vecnames
 
-* save the drain current of every clamp device
+* tighten the solver and tie floating nodes through 100 Gohm, because it otherwise stops on the release of the pair
+option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
+
+* save the rails and the drain current of every clamp device
+save v(stiff) v(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+  save @n.xsup.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
 
 tran 1u 3.32m 0 0.5u
 
 * write waveforms for figures.tcl
-let vrail = v(vdd)
+let vrail = v(stiff)
 let iclamp = 0 * v(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
-set wr_singlescale
-set wr_vecnames
 wrdata hold.dat vrail iclamp
+let vrail = v(vdd)
+let iclamp = 0 * v(vdd)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let iclamp = iclamp + @n.xsup.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+end
+wrdata hold_supply.dat vrail iclamp
 .endc
 
 .end

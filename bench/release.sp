@@ -1,43 +1,57 @@
-* release bench
+* live-rail pulse and release bench
 
 .include ../spice/bilevel_clamp.sp
 
 * live rail at 3.6 V through 10 ohm
-vsrc src 0 pwl(0 0 1u 3.6)
+vsrc src 0 pwl(0 0 0.5u 3.6)
 rsrc src vdd 10
 crail vdd 0 100p
 
-* HBM pulse at 5 us
-vesd esd 0 pwl(0 0 5u 0 5.01u 1000 5.11u 1000 5.12u 0)
+* ESD pulse at 1 us from a source of the run's level through 1.5 kohm
+.param level=1000 core=1
+vesd esd 0 pwl(0 0 1u 0 1.01u {level} 1.11u {level} 1.12u 0)
 resd esd vdd 1.5k
 
-* core supply with its rail capacitance, and the flag load
-vcore core 0 {vddl}
+* core supply up or off, with its rail capacitance, and the flag load
+vcore core 0 {vddl * core}
 rcore core vddl 10
 ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
-.save v(vdd)
-
 .control
-* save the drain current of every clamp device
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
-
-tran 1n 7u
-
-* write waveforms for figures.tcl
-let vrail = v(vdd)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
 set wr_singlescale
 set wr_vecnames
-wrdata release.dat vrail iclamp
+
+* pulses of 250 V to 1 kV with the core up, and 1 kV with it off
+set names = ( "250" "400" "600" "800" "1000" "1000_core_off" )
+set levels = ( 250 400 600 800 1000 1000 )
+set cores = ( 1 1 1 1 1 0 )
+let run = 1
+foreach name $names
+  set level = $levels[$&run]
+  set core = $cores[$&run]
+  echo "release: run $name"
+  alterparam level = $level
+  alterparam core = $core
+  reset
+  save v(vdd)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+  end
+  tran 1n 2.2u
+
+  * write waveforms for figures.tcl
+  let vrail = v(vdd)
+  let iclamp = 0 * v(vdd)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+  end
+  set file = release_{$name}.dat
+  wrdata $file vrail iclamp
+  let run = run + 1
+end
 .endc
 
 .end

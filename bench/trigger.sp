@@ -18,21 +18,21 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* tighten the solver and tie floating nodes through 100 Gohm, because it otherwise stops on the regeneration of the pair
-option reltol=1e-4 rshunt=1e11
+* tighten the solver, cap the step at 0.2 us and tie floating nodes through 100 Gohm, because it otherwise stops on the regeneration of the pair
+option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
 
 * save the drain current of every clamp device
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
 
-* save the detector string current at the tail diode
-save @n.xdut.xdet.xmtail.nsg13_hv_nmos[ids]
+* save the detector string current at the top diode
+save @n.xdut.xdet.xp1.nsg13_hv_pmos[ids]
 
 * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
 * one device at 1 mA puts the sum of the 16 well past 10 mA
 stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
-tran 1u 5.5m 0 0.5u
+tran 1u 5.5m 0 0.2u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
@@ -40,7 +40,7 @@ let iclamp = 0 * v(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
-let istring = @n.xdut.xdet.xmtail.nsg13_hv_nmos[ids]
+let istring = abs(@n.xdut.xdet.xp1.nsg13_hv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
 wrdata trigger.dat vrail iclamp istring

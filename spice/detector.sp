@@ -26,8 +26,4 @@ xwell3 n2 VSS cparasitic c=10f
 * swamps the well junctions, so DET follows a 10 ns supply edge within a few hundred mV
 xcdet VDD DET cap_cmim w=6.3u l=6.3u
 
-* edge coupling onto TAP, about 25 fF
-* opens the cut device within the first nanoseconds of an ESD edge
-xcedge VDD TAP cap_cmim w=4u l=4u
-
 .ends detector

@@ -10,6 +10,10 @@ xmp GATE DET VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
 * 0.15 mA from MP brings GATE to the clamp threshold
 xrg GATE VSS VSS rppd w=1u l=20u b=0
 
+* gate capacitor, about 1.5 pF
+* the clamp's own Cgd lifts GATE by about 0.6 V on a 1 ns supply edge at ff_hot, and this divides it to under 0.4 V
+xcg GATE VSS cap_cmim w=32u l=32u
+
 * feedback pull-down of DET, 1 um channel
 * stays off at the 0.5 V that supply edges couple onto GATE
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1

@@ -1,0 +1,55 @@
+* trigger temperature bench
+
+.include ../spice/bilevel_clamp.sp
+
+* rail ramp at 1 V/ms through the supply resistor
+vsrc src 0 pwl(0 0 5.5m 5.5)
+rsrc src vdd 10
+crail vdd 0 100p
+
+* core supply with its rail capacitance, and the flag load
+vcore core 0 {vddl}
+rcore core vddl 10
+ccore vddl 0 100p
+xdut vdd 0 vddl flag bilevel_clamp
+xload flag_b flag vddl 0 sg13g2_inv_1
+cflag flag 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* tighten the solver and tie floating nodes through 100 Gohm, as in the trigger bench
+option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
+
+* ramp at both ends of the temperature range, at this corner's process and passives
+set names = ( trigger_temp_cold trigger_temp_hot )
+set temps = ( -40 125 )
+let run = 1
+foreach name $names
+  set celsius = $temps[$&run]
+  echo "trigger_temp: run $name at $celsius C"
+  reset
+  option temp = $celsius
+  save v(vdd)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+  end
+
+  * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
+  stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
+  tran 1u 5.5m 0 0.2u
+
+  * write waveforms for figures.tcl
+  let vrail = v(vdd)
+  let iclamp = 0 * v(vdd)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
+  end
+  set file = {$name}.dat
+  wrdata $file vrail iclamp
+  let run = run + 1
+end
+.endc
+
+.end

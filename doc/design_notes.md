@@ -69,3 +69,29 @@ A segment whose drop scales with RDET makes part of the trigger a resistor ratio
 ## EOS_FLAG at power-up
 
 With both supplies rising in 10 ns, EOS_FLAG rose to 0.34 V at ff_hot (0.26 of VDDL) before SHIFT had charged through its weak load (exploration, schematic). The function bench then read only from 0.5 us, so it did not see it. A 13 fF MIM capacitor from VDDL to SHIFT lifts SHIFT with the supply, and the glitch fell to at most 0.08 V over the five corners. The function bench now checks EOS_FLAG from power-up.
+
+## Supply edges fire the pair
+
+A 1, 2 or 3 ns supply edge to 3.6 V at ff_hot fired the clamp (137, 124 and 92 mA of rail current) and left it half on at 13.5 mA with EOS_FLAG high. Two paths started the pair below the trigger. The 25 fF MIM capacitor from VDD to TAP opened MCUT on every fast edge, and the clamp's own gate-drain capacitance lifted GATE by about 0.6 V, enough for MFB to pull DET through the opened MCUT.
+
+The TAP capacitor is removed, and a 1.5 pF MIM capacitor from GATE to VSS divides the coupled step to under 0.4 V. The new edges bench runs 1, 2, 3 and 5 ns edges to 3.6 V and a 1 ns edge to 3.9 V. Its worst peak is 0.73 mA at ff_hot, the clamp current 2 us later is within 0.3 nA of the unfired leakage, and EOS_FLAG stays under 1e-4 of VDDL (sign-off run, schematic). The cost is the unpowered HBM peak, a stretch row, which rose from 6.69 V to 8.25 V at ss_hot because the edge path had fired the clamp within about 2 ns. The rail at 50 ns stays at 3.39 V or less.
+
+## Settle figure hid a stuck clamp
+
+The quiet benches compared the clamp current 2 us after the edge with its own value 20 us after, so a clamp stuck on read zero. Each quiet deck now runs a reference ramp of 1 us to 3.6 V first and compares the edge run with that unfired leakage at the same time after the top. A known-answer case with a clamp stuck at 4.3 mA reads about 4.3e6 nA in the figure tests.
+
+## A detector that MFB cannot load
+
+The cut current of the landed detector follows the string current, and MFB sets that current by pulling DET. At ff_hot a DC overvoltage of 4.4 to 5.0 V therefore leaves the pair half on at 13 mA once the supply returns to 3.6 V through 10 ohm (dc_release bench, 13.1 mA, and 4.8 mA through 50 ohm). The level path is slow for the same reason: the string current of about 0.25 uA charges DET's 60 fF and the string nodes, so a rail standing 0.3 V above the trigger reaches 10 mA only after 209 to 405 ns (step bench), and live-rail pulses under 1 kV leave the rail at up to 6.22 V at 50 ns (release bench, ss_cold). Three circuits were tried (exploration, schematic).
+
+| attempt | change | result |
+|---|---|---|
+| 1 | string from VDD down, three 0.5 um / 5 um PMOS diodes, rhigh RSER (536 um) and RTAIL (670 um) at the foot, MSENSE and MCUT (4 um / 0.5 um) on TAP, RDET of 200 kohm, MP of 20 um, RG of 2.6 kohm, 1.5 pF on GATE | trigger 4.28 to 4.62 V over both temperature ends of tt, ss and ff, temperature term -0.075 to +0.066 V, edges under 0.2 mA, DC release at most 0.2 uA, 10 ohm hold equal to the trigger; but the step takes 152 to 289 ns, the unpowered 1 kV HBM leaves 6.10 V at 50 ns at ss_hot (a locked row), pulses of 230 to 300 V never fire, and a step overvoltage makes the rail oscillate at 5 to 8 MHz |
+| 2 | attempt 1 with MIM capacitors from VDD to each string node, sized to the node's share of the rail at 3.6 V | step 202 to 218 ns at ss_cold |
+| 3 | attempt 1 with 0.3 um wide string devices and a shorter RTAIL | step 101 ns at ss_cold, with 226 nA of leakage at tt against 200 nA |
+
+The step time of attempt 1 is set by the string itself. TAP sits on about 0.8 Mohm of rhigh with the body capacitance of RSER and RTAIL, and each string node carries 20 to 25 fF of gate and well capacitance that 0.3 uA must move by up to 1 V. A string of ZTC-biased diodes loses about 1 V per e-fold of current, so its current at 3.3 V is 0.4 of that at the trigger, and the 200 nA leakage bound holds the trigger current near 0.45 uA. With that current the level path cannot reach 20 ns without a path that couples the rail into the detector, and such a path fired on power-up edges in the landed circuit.
+
+A fourth circuit kept the landed detector and fed MCUT from a replica string that MFB cannot pull (RDET, three string devices and a tail diode of their own). With the mirror at 20 times the replica current, the cut never let go: 184 mA at 3.6 V and 39 mA at 3.0 V after the DC overvoltage at ff_hot (exploration). A smaller ratio was not tried.
+
+Attempt 1 was not adopted, because it misses the locked HBM row where the landed circuit meets it. The landed detector stays, with the edge fix above. The level path, the live-rail pulses, the DC release and the 10 ohm hold stay in signoff/pending with their best figures.
