@@ -118,3 +118,108 @@ The detector, thyristor and clamp changed after the first cut (a mirrored tail, 
      - minor (stretch)
      - None. A stronger turn-on would have to be checked against V3.
      - hbm_peak (6.69 V at ss_hot after V3's fix), stretch_hbm_peak in signoff/pending.
+
+Review of the first landed circuit
+----------------------------------
+
+The landed circuit was read as a netlist and run on decks of the review's own at the locked corners and the crossings. Every locked row was met there, and these cases failed or sat near a bound. Figures after the fix are from the sign-off run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - A 1 to 3 ns supply edge to 3.6 V at ff_hot fires the clamp (92 to 137 mA) and leaves it half on at 13.5 mA with EOS_FLAG high.
+     - breaks edge immunity at a locked corner
+     - The edge capacitor on TAP is removed and a 1.5 pF MIM capacitor on GATE divides the clamp's own coupling.
+     - edges bench, rows edge_peak (0.73 mA at ff_hot), edge_settle (0.27 nA) and edge_flag (1.2e-5 of VDDL).
+   * - T2
+     - At fast MOS with wcs rhigh at 125 C the trigger is 3.72 V and the hold 3.37 V, so edges fire the clamp and it stays on at 3.6 V.
+     - latches at a crossing
+     - None yet. The resistor term is unchanged.
+     - make crossings; crossing_ff_wcs_hot in signoff/pending.
+   * - T3
+     - On a live rail the pair lets go at the hold, so the rail sits near the hold; 4.80 V at ss_cold, 5.16 V at a crossing.
+     - near the 5.0 V bound
+     - None yet. The hold window is now a row at both ends.
+     - rows hold_max (4.81 V at ss_cold, missed, listed) and live_hbm_clamp (3.42 V at ss_hot for 1 kV).
+   * - T4
+     - The trigger falls 0.35 to 0.42 V from -40 to 125 C.
+     - takes 40% of the window
+     - A detector that met it was not adopted (doc/design_notes.md, A detector that MFB cannot load).
+     - trigger_temp bench, row trigger_temperature (-0.41 V at ss, missed, listed).
+   * - T5
+     - The ss_cold trigger's mean plus three sigma is 40 mV under 5.0 V, and only the low edge was checked.
+     - thin margin
+     - Both ends are now rows.
+     - row trigger_mismatch_high (30 samples at every corner).
+   * - T6
+     - The unpowered HBM peak is 6.69 V at ss_hot against the 6.5 V stretch bound.
+     - stretch row
+     - None. The T1 fix raised it to 8.25 V, because the binding edge rows win over the stretch row.
+     - hbm bench, row hbm_peak (stretch), stretch_hbm_peak in signoff/pending.
+   * - T7
+     - At ff_hot a 4.4 to 5.0 V overvoltage through 10 ohm leaves the pair half on at 13.5 mA once the supply returns to 3.6 V.
+     - breaks release on a live supply at a locked corner
+     - None yet. Three cuts that follow the rail alone are recorded in doc/design_notes.md; none kept every locked row.
+     - dc_release bench, rows dc_release_36, dc_release_overvoltage (13.1 mA) and dc_release_50ohm (4.8 mA), all listed; hold_supply (3.44 V at ff_hot, listed).
+   * - T8
+     - Pulses of 250 to 800 V on a live rail leave it at 5.10 to 6.22 V at 50 ns, because the level path takes 100 to 200 ns.
+     - breaks the live-rail bound below 1 kV
+     - None yet. Three attempts are recorded; the best reached 101 ns.
+     - step bench, row level_speed (209 to 405 ns, listed); release bench over five pulse levels, row live_pulse_clamp (6.22 V at ss_cold, listed).
+   * - T9
+     - The MTAIL to MCUT mirror offset moves the live clamp voltage by about 17 mV per mV at ss_cold.
+     - breaks the live-rail bound for a 1.5 to 3 sigma part
+     - None in the circuit yet. The row now carries mismatch samples.
+     - row live_hbm_clamp_mismatch (30 samples, mean plus 3 sigma 3.43 V at ss_hot).
+   * - T10
+     - The settle figure compared the clamp with itself 18 us later, so a stuck clamp read zero.
+     - a locked row that could not fail on its own failure
+     - Each quiet deck runs an unfired reference ramp and the figure is taken against it.
+     - figure tests, case stuck_clamp (4.3 mA stuck, about 4.3e6 nA).
+
+Review of the detector attempt
+------------------------------
+
+A detector that MFB cannot load (a string from VDD, a matched rhigh pair at its foot and a sense pair on TAP) was reviewed before adoption by a reviewer with no part in it, given the requirements, the plan and a description of the circuit. It was not adopted, mainly for U2. The cases are kept because any later detector must pass them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - The trigger is 3.80 V with fast MOS and wcs rhigh at 125 C and 5.00 V with slow MOS and bcs rhigh at -40 C; at the first a 3.9 V edge fires the clamp to 64 mA. The string current is TAP over RTAIL, so it keeps the sheet corner.
+     - breaks the trigger and edge rows at a crossing
+     - Not adopted. The crossings stay listed.
+     - make crossings.
+   * - U2
+     - A step to the trigger plus 0.3 V takes 152 to 283 ns, and the unpowered 1 kV HBM leaves 6.10 V at 50 ns at ss_hot.
+     - breaks the locked HBM row
+     - Not adopted.
+     - step bench, row level_speed; hbm bench, row hbm_clamp.
+   * - U3
+     - Live-rail pulses of 230 to 300 V never fire it, and 350 to 500 V fire after 65 to 106 ns.
+     - breaks the live-rail bound
+     - Not adopted.
+     - release bench over five levels, row live_pulse_clamp.
+   * - U4
+     - After a live-rail pulse the charge left on the string nodes holds TAP up and the clamp pulls the rail to 1.5 to 2.7 V for up to 270 ns.
+     - risk
+     - Not adopted.
+     - release bench, row release (1 us after the pulse).
+   * - U5
+     - A step overvoltage through 10 or 50 ohm makes the rail oscillate at 5 to 8 MHz, down to 3.0 V, with EOS_FLAG toggling.
+     - no loop stability shown
+     - Not adopted.
+     - dc_release bench (rows at 1 us after each return).

@@ -1,8 +1,8 @@
 # bilevel-clamp
 
-bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, stays off through supply edges from -40 to 125 C, releases on a live supply and raises EOS_FLAG in the 1.2 V core domain while it conducts.
+bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, stays off through supply edges from -40 to 125 C, and raises EOS_FLAG in the 1.2 V core domain while it conducts. It releases on a live supply after an ESD pulse, but at the fast corner a DC overvoltage can still leave it half on (see signoff/pending).
 
-The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A 10 ns supply ramp below the trigger voltage therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
+The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A supply edge below the trigger voltage, however fast, therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
 
 ```
             DET, TAP                   GATE
@@ -20,37 +20,50 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch row gives the mean less and plus three sigma of 30 fixed-seed samples. Binding rows come from extracted transistors once the layout exists. Until then every figure below is from the schematic, with estimated wire loads and the kit's junction areas. The real-number model is not built yet, so its row is empty.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the sign-off run of 2026-12-24 (signoff run signoff/bilevel_clamp.toml), on the schematic netlists.
+Figures from the sign-off run of 2026-12-24, on the schematic netlists.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | trigger | min 4.0, max 5.0 V | 4.63 | 4.94 | 4.52 | 4.57 | 4.22 |
-| trigger_mismatch | min 4.0 V | 4.6 to 4.66 | 4.91 to 4.96 | 4.48 to 4.55 | 4.54 to 4.59 | 4.17 to 4.25 |
-| hbm_clamp | max 5.0 V | 2.89 | 2.98 | 3.37 | 2.59 | 2.95 |
-| hbm_peak | max 6.5 V (stretch) | 6.17 | 6.08 | 6.69 | 5.78 | 6.4 |
-| quiet_fast_peak | max 5 mA | 0.0763 | 1.68e-03 | 0.178 | 0.066 | 1.1 |
-| quiet_fast_settle | min -100, max 100 nA | 7.26e-07 | 1.84e-10 | 1.90e-03 | 6.36e-10 | 1.10e-03 |
+| trigger_mismatch | min 4.0 V | 4.59 to 4.66 | 4.9 to 4.97 | 4.48 to 4.56 | 4.53 to 4.6 | 4.17 to 4.25 |
+| hbm_clamp | max 5.0 V | 2.87 | 2.96 | 3.39 | 2.52 | 2.94 |
+| hbm_peak | max 6.5 V (stretch) | 7.65 | 7.69 | 8.25 | 7.08 | 7.75 |
+| quiet_fast_peak | max 5 mA | 6.57e-04 | 1.32e-06 | 3.98e-03 | 3.55e-04 | 0.117 |
+| quiet_fast_settle | min -100, max 100 nA | 1.19e-06 | 2.50e-10 | 2.84e-03 | 1.52e-09 | 2.05e-03 |
 | quiet_slow_peak | max 5 mA | 1.48e-07 | 3.50e-11 | 1.24e-05 | 4.35e-09 | 3.04e-04 |
-| quiet_slow_settle | min -100, max 100 nA | -6.00e-09 | -1.24e-12 | -1.92e-05 | -7.64e-10 | -8.90e-06 |
-| quiet_overshoot_peak | max 5 mA | 0.212 | 7.87e-03 | 0.395 | 0.216 | 1.94 |
-| quiet_overshoot_settle | min -100, max 100 nA | 1.67e-05 | 6.67e-10 | 0.0271 | 5.77e-08 | 0.274 |
-| release | max 100 uA | 1.46e-04 | 3.43e-08 | 0.0126 | 4.27e-06 | 0.29 |
+| quiet_slow_settle | min -100, max 100 nA | -2.10e-07 | -1.57e-10 | -3.12e-04 | 8.00e-13 | 3.45e-04 |
+| quiet_overshoot_peak | max 5 mA | 1.52e-03 | 3.56e-06 | 7.71e-03 | 1.06e-03 | 0.237 |
+| quiet_overshoot_settle | min -100, max 100 nA | 1.63e-05 | 5.80e-10 | 0.0266 | 5.62e-08 | 0.269 |
+| release | max 100 uA | 1.46e-04 | 3.44e-08 | 0.0137 | 4.27e-06 | 0.299 |
 | leak_typical | max 0.2 uA | 0.0848 |  |  |  |  |
 | leak_fast_hot | max 10 uA |  |  |  |  | 5.45 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 3.44 | 5.19 | 2.55 | 4.43 | 2.4 |
+| flag_delay | max 20 ns (stretch) | 4.24 | 7.45 | 3.46 | 4.6 | 3.09 |
 | model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| hold | min 3.6 V | 4.39 | 4.81 | 4.12 | 4.39 | 3.77 |
-| dc_release_fired | min 3 | 3 | 3 | 3 | 3 | 3 |
-| dc_release_36 | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0127 | 4.34e-06 | 0.301 |
-| dc_release_33 | max 100 uA | 1.26e-04 | 2.86e-08 | 0.0107 | 3.54e-06 | 0.192 |
-| dc_release_30 | max 100 uA | 1.08e-04 | 2.35e-08 | 9.59e-03 | 2.89e-06 | 0.161 |
-| live_hbm_clamp | max 5.0 V | 3.74 | 4.8 | 3.53 | 4.11 | 3.26 |
-| live_hbm_peak | max 6.5 V (stretch) | 7.45 | 7.83 | 7.49 | 7.35 | 7.05 |
+| trigger_mismatch_high | max 5.0 V | 4.59 to 4.66 | 4.9 to 4.97 | 4.48 to 4.56 | 4.53 to 4.6 | 4.17 to 4.25 |
+| trigger_temperature | min -0.1, max 0.1 V | -0.391 | -0.413 |  | -0.35 |  |
+| hold | min 3.75 V | 4.39 | 4.81 | 4.13 | 4.39 | 3.78 |
+| hold_max | max 4.75 V | 4.39 | 4.81 | 4.13 | 4.39 | 3.78 |
+| hold_supply | min 3.75 V | 4.05 | 4.52 | 3.85 | 4.06 | 3.44 |
+| hold_supply_max | max 4.75 V | 4.05 | 4.52 | 3.85 | 4.06 | 3.44 |
+| level_speed | max 20 ns | 295 | 326 | 405 | 209 | 253 |
+| edge_peak | max 5 mA | 9.66e-03 | 2.69e-05 | 0.0215 | 0.0192 | 0.734 |
+| edge_settle | min -100, max 100 nA | 1.63e-05 | 5.83e-10 | 0.0266 | 5.54e-08 | 0.269 |
+| edge_flag | max 0.1 | 5.14e-08 | 3.76e-09 | 5.56e-07 | 5.60e-08 | 1.15e-05 |
+| dc_release_fired | min 4 | 6 | 4 | 8 | 8 | 10 |
+| dc_release_36 | max 100 uA | 1.48e-04 | 3.49e-08 | 0.013 | 4.34e-06 | 1.07e+04 |
+| dc_release_overvoltage | max 100 uA | 1.48e-04 | 3.49e-08 | 0.013 | 4.34e-06 | 1.31e+04 |
+| dc_release_33 | max 100 uA | 1.26e-04 | 2.86e-08 | 0.0108 | 3.54e-06 | 0.194 |
+| dc_release_30 | max 100 uA | 1.08e-04 | 2.34e-08 | 9.59e-03 | 2.89e-06 | 0.161 |
+| dc_release_50ohm | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0129 | 4.34e-06 | 4.84e+03 |
+| live_hbm_clamp | max 5.0 V | 3 | 3.09 | 3.42 | 2.69 | 3.05 |
+| live_hbm_clamp_mismatch | max 5.0 V | 2.99 to 3 | 3.08 to 3.09 | 3.41 to 3.43 | 2.68 to 2.69 | 3.04 to 3.06 |
+| live_pulse_clamp | max 5.0 V | 6.04 | 6.22 | 6.17 | 5.23 | 5.23 |
+| live_hbm_peak | max 6.5 V (stretch) | 8 | 8.41 | 8.26 | 7.73 | 7.72 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Two rows miss at the crossings of MOS and resistor corners, which are not among the locked corners. They are listed in signoff/pending and described in doc/design_notes.md.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners. Rows of this design that are still missed (the trigger's temperature term, the level path speed, live-rail pulses under 1 kV, the hold window, and release after a DC overvoltage at ff_hot) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
 
 ## Ports
 
@@ -67,12 +80,12 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, about 3 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), MIM capacitors of 60 fF on DET and 25 fF on TAP, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
-| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
+| detector | spice/detector.sp | RDET (rhigh, about 3 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), a 60 fF MIM capacitor on DET, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
+| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current twenty times, so the pull-down holds only while the string still carries current. The pair therefore lets go 0.13 to 0.45 V below the trigger (sign-off run, schematic). On an ESD edge the MIM capacitor lifts TAP and the clamp's own gate-drain capacitance lifts GATE within a few nanoseconds, which fires the pair before the string has settled.
+In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current twenty times, so the pull-down holds only while the string still carries current. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
 ## Using it
 
@@ -96,7 +109,7 @@ make test
 
 This runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about four minutes on 8 cores.
 
-Two longer runs are kept outside CI. `make mc` runs 30 fixed-seed mismatch samples of the trigger at every corner and of the overshoot at ff_hot. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
+Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samples (MC_SAMPLES) of the trigger and the hold at every corner, the supply edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot, and prints the lowest and highest sample of each figure. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 
 To refresh the results table above after a sign-off run:
 
@@ -111,15 +124,20 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | bench | stimulus | figures |
 |---|---|---|
 | trigger | rail ramped at 1 V/ms through 10 ohm, stopped past the first 10 mA | vtrig_v, istring_33_na, istring_trig_na |
-| hold | stiff rail to 5.2 V, then down at 1 V/ms | vhold_v |
+| trigger_temp | the trigger ramp at -40 C and at 125 C in one deck | vtrig_cold_v, vtrig_hot_v, dvtrig_v |
+| step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
+| hold | rail to 5.2 V, then down at 1 V/ms, on a stiff source and through 10 ohm | vhold_v, vhold_supply_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
-| release | the HBM pulse on a rail held at 3.6 V through 10 ohm | iclamp_1us_ua, live_50ns_v, live_peak_v |
-| dc_release | the pair fired three times from 5.5 V through 10 ohm, the supply returned to 3.6, 3.3 and 3.0 V | fired, iclamp_36_ua, iclamp_33_ua, iclamp_30_ua |
+| release | pulses of 250, 400, 600, 800 V and 1 kV on a rail held at 3.6 V through 10 ohm, and 1 kV with VDDL off | iclamp_1us_ua, live_50ns_v, live_peak_v (worst pulse), live_1kv_50ns_v |
+| dc_release | 4.4, 4.7, 5.0 and 5.5 V for 10 us through 10 ohm, returned to 3.6 V in 0.1 us and in 10 us, 5.5 V returned to 3.3 and 3.0 V, and the 0.1 us returns through 50 ohm | fired, iclamp_36_ua (worst phase), iclamp_55_36_ua, iclamp_33_ua, iclamp_30_ua, iclamp_50ohm_ua |
 | ramp_fast | 0 to 3.6 V in 10 ns | ipeak_ma, settle_na |
 | ramp_slow | 0 to 3.6 V in 100 us | ipeak_ma, settle_na |
 | overshoot | 0 to 3.9 V in 10 ns, 1 us at 3.9 V, down to 3.6 V | ipeak_ma, settle_na, gate_peak_v |
+| edges | 0 to 3.6 V in 1, 2, 3 and 5 ns, and 0 to 3.9 V in 1 ns | ipeak_ma, settle_na, flag_ratio (worst edge) |
 | leak | rail to the corner supply, 100 us settle | irail_ua |
 | function | both supplies up in 10 ns, the HBM pulse at 2 us, run to 4 us | fails, flag_delay_ns |
+
+The quiet benches (ramp_fast, ramp_slow, overshoot, edges) first run a 1 us ramp to 3.6 V in the same deck. settle_na is the clamp current 2 us after the edge's top less the current of that unfired run at the same time, so a clamp that stays on fails it.
 
 ## Not built yet
 

@@ -12,6 +12,8 @@ The clamp is now 16 devices of ten fingers. With it the eight-corner set of tran
 
 The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150 mismatch runs, at the moment the pair regenerates and the clamp discharges the 100 pF rail, and the hold bench stopped on VDDL when the pair let go. The trigger and hold benches now take a maximum step of 0.5 us, a relative tolerance of 1e-4 and a 100 Gohm shunt on every node (`rshunt`), and every bench puts 100 pF on VDDL as on VDD. Other benches stay at 1e-3, because 1e-4 stopped the HBM bench at six of eight corners. The failure is sensitive to small changes of the circuit, so a stop of this kind after a later change should be read as a solver fault first.
 
+With the 1.5 pF capacitor on GATE the trigger bench stopped again, in 1 of 150 mismatch samples at tt and once at ff_hot, at the start of regeneration. The trigger, trigger_temp and step ramps now add abstol=1e-10 and vntol=1e-5 and cap the step at 0.2 us, which ran 40 of 40 fixed-seed samples of the failing case without a stop (exploration). The hold bench stopped whenever its stiff rail went through a 1 mohm resistor to share a deck with the 10 ohm run, so it now runs one clamp on the ideal source and one through 10 ohm in the same transient.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
@@ -62,9 +64,13 @@ These attempts did not close the gap (exploration, seven corners each, before th
 
 A segment whose drop scales with RDET makes part of the trigger a resistor ratio, but it softens the detector again. A weak-inversion string is less sensitive to the current, but its trigger fell from 4.62 V at ff_cold to 3.76 V at ff_hot, about 1.3 mV/K per device. Both crossings stand in signoff/pending. The first cut, with an rhigh foot segment, gave 4.07 V at ff_wcs_hot and 5.29 V at ss_bcs_cold.
 
+After the edge fix, `make crossings` was run again on every bench at ff_wcs_hot, and on the trigger and trigger_temp benches at ss_bcs_cold, before it was stopped for time. ff_hot_low and ss_cold were not rerun. At ff_wcs_hot the trigger is 3.72 V and the hold 3.38 V (3.16 V on a 10 ohm supply), so the 1 ns and 10 ns edges to 3.9 V fire the clamp (214 mA) and it stays on at 3.6 V: release 16.2 mA, dc_release 25 to 32 mA, leakage 21.7 uA, and two failed steps of the function bench. The 10 ns and 100 us ramps to 3.6 V and the 1 to 5 ns edges to 3.6 V stay quiet there, where the ramp had fired at 147 mA before. At ss_bcs_cold the trigger is 5.28 V (mean plus three sigma 5.32 V), and the temperature term is -0.53 V at ff_wcs_hot and -0.21 V at ss_bcs_cold.
+
 ## Mismatch
 
 `make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 9 to 12 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.90 to 2.02 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
+
+`make mc` now runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. It has not been run to the end with the present circuit, so no 100-sample figure is quoted here. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row reads 3.43 V at ss_hot as mean plus three sigma.
 
 ## EOS_FLAG at power-up
 
