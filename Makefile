@@ -108,7 +108,7 @@ crossings:
 MC_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 MC_SAMPLES ?= 100
 
-# Each line is a bench and the corners it runs at, with its worst sample printed
+# Run each bench at its corners, then print the lowest and highest sample of each figure
 mc:
 	@mkdir -p build
 	log=build/mc.log
