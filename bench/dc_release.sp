@@ -47,7 +47,8 @@ foreach name $names
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
   end
-  tran 10n $end 0 0.1u
+  * cap the step at 50 ns, because the solver otherwise stops on the release after some phases
+  tran 10n $end 0 0.05u
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)

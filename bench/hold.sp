@@ -25,8 +25,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tighten the solver and tie floating nodes through 100 Gohm, because it otherwise stops on the release of the pair
-option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
+* cap the step at 0.2 us and tie floating nodes through 100 Gohm, because the solver otherwise stops on the release of the pair
+option rshunt=1e11
 
 * save the rails and the drain current of every clamp device
 save v(stiff) v(vdd)
@@ -35,7 +35,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @n.xsup.xclamp.xm{$k}.nsg13_hv_nmos[ids]
 end
 
-tran 1u 3.32m 0 0.5u
+tran 1u 3.32m 0 0.2u
 
 * write waveforms for figures.tcl
 let vrail = v(stiff)

@@ -40,7 +40,8 @@ foreach name $names
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
   end
-  tran 1n 2.2u
+  * cap the step at 0.5 ns, because the clamp's gate node otherwise stops the solver on the pulse edge in some samples
+  tran 1n 2.2u 0 0.5n
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)

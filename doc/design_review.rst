@@ -146,8 +146,8 @@ The landed circuit was read as a netlist and run on decks of the review's own at
    * - T3
      - On a live rail the pair lets go at the hold, so the rail sits near the hold; 4.80 V at ss_cold, 5.16 V at a crossing.
      - near the 5.0 V bound
-     - None yet. The hold window is now a row at both ends.
-     - rows hold_max (4.81 V at ss_cold, missed, listed) and live_hbm_clamp (3.42 V at ss_hot for 1 kV).
+     - MCUT mirrors the string eight times instead of twenty, which lowers the hold at ss_cold. The hold window is now a row at both ends, on a stiff rail and on a 10 ohm supply.
+     - rows hold, hold_max, hold_supply and hold_supply_max (3.78 to 4.71 V), live_hbm_clamp (at most 3.48 V for 1 kV).
    * - T4
      - The trigger falls 0.35 to 0.42 V from -40 to 125 C.
      - takes 40% of the window
@@ -166,8 +166,8 @@ The landed circuit was read as a netlist and run on decks of the review's own at
    * - T7
      - At ff_hot a 4.4 to 5.0 V overvoltage through 10 ohm leaves the pair half on at 13.5 mA once the supply returns to 3.6 V.
      - breaks release on a live supply at a locked corner
-     - None yet. Three cuts that follow the rail alone are recorded in doc/design_notes.md; none kept every locked row.
-     - dc_release bench, rows dc_release_36, dc_release_overvoltage (13.1 mA) and dc_release_50ohm (4.8 mA), all listed; hold_supply (3.44 V at ff_hot, listed).
+     - MCUT mirrors the string eight times instead of twenty; from about twelve times up the state stays. Three cuts that follow the rail alone were tried first and are recorded in doc/design_notes.md.
+     - dc_release bench, rows dc_release_36, dc_release_overvoltage, dc_release_50ohm (at most 0.31 uA at ff_hot) and hold_supply.
    * - T8
      - Pulses of 250 to 800 V on a live rail leave it at 5.10 to 6.22 V at 50 ns, because the level path takes 100 to 200 ns.
      - breaks the live-rail bound below 1 kV

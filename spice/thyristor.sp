@@ -18,9 +18,9 @@ xcg GATE VSS cap_cmim w=32u l=32u
 * stays off at the 0.5 V that supply edges couple onto GATE
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
-* cut device, mirrors the string current 20 times
-* the latch lets go once the string current falls, and at 40 times it stuck half on at ff_hot on a 10 ohm supply
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=40u l=1u ng=4
+* cut device, mirrors the string current 8 times
+* the latch lets go once the string current falls; from 11 times up it stays half on at ff_hot after a 4.4 V overvoltage on a 10 ohm supply
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=16u l=1u ng=4
 
 * boost pull-up, four 10 um fingers
 * its gate rests exactly at VDD, so it adds no standby leakage

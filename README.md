@@ -1,6 +1,6 @@
 # bilevel-clamp
 
-bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, stays off through supply edges from -40 to 125 C, and raises EOS_FLAG in the 1.2 V core domain while it conducts. It releases on a live supply after an ESD pulse, but at the fast corner a DC overvoltage can still leave it half on (see signoff/pending).
+bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, stays off through supply edges from -40 to 125 C, and raises EOS_FLAG in the 1.2 V core domain while it conducts. It releases on a live supply after an ESD pulse and after a DC overvoltage.
 
 The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A supply edge below the trigger voltage, however fast, therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
 
@@ -63,7 +63,7 @@ Figures from the sign-off run of 2026-12-24, on the schematic netlists.
 | live_hbm_peak | max 6.5 V (stretch) | 8 | 8.41 | 8.26 | 7.73 | 7.72 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners. Rows of this design that are still missed (the trigger's temperature term, the level path speed, live-rail pulses under 1 kV, the hold window, and release after a DC overvoltage at ff_hot) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners. Rows of this design that are still missed (the trigger's temperature term, the level path speed and live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
 
 ## Ports
 
@@ -85,7 +85,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current twenty times, so the pull-down holds only while the string still carries current. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
+In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current eight times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.78 to 4.71 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
 ## Using it
 

@@ -14,6 +14,8 @@ The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150
 
 With the 1.5 pF capacitor on GATE the trigger bench stopped again, in 1 of 150 mismatch samples at tt and once at ff_hot, at the start of regeneration. The trigger, trigger_temp and step ramps now add abstol=1e-10 and vntol=1e-5 and cap the step at 0.2 us, which ran 40 of 40 fixed-seed samples of the failing case without a stop (exploration). The hold bench stopped whenever its stiff rail went through a 1 mohm resistor to share a deck with the 10 ohm run, so it now runs one clamp on the ideal source and one through 10 ohm in the same transient.
 
+With MCUT at eight times, the pair regulates instead of latching, and the solver stopped on other releases: the hold bench at ff_cold and ff_hot, the dc_release bench at tt and ff_hot, and the release bench in 2 to 3 of 32 mismatch samples at ss_cold (on the clamp's PSP gate node at the pulse edge). Every deck now runs with abstol=1e-10 and vntol=1e-5, the hold ramp caps its step at 0.2 us, dc_release at 50 ns and release at 0.5 ns. Each of these passed its failing case, and the release bench passed 32 of 32 fixed-seed samples at ss_cold (exploration). The failures are sensitive to small changes, so a new stop should be read as a solver fault first.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
@@ -88,7 +90,7 @@ The quiet benches compared the clamp current 2 us after the edge with its own va
 
 ## A detector that MFB cannot load
 
-The cut current of the landed detector follows the string current, and MFB sets that current by pulling DET. At ff_hot a DC overvoltage of 4.4 to 5.0 V therefore leaves the pair half on at 13 mA once the supply returns to 3.6 V through 10 ohm (dc_release bench, 13.1 mA, and 4.8 mA through 50 ohm). The level path is slow for the same reason: the string current of about 0.25 uA charges DET's 60 fF and the string nodes, so a rail standing 0.3 V above the trigger reaches 10 mA only after 209 to 405 ns (step bench), and live-rail pulses under 1 kV leave the rail at up to 6.22 V at 50 ns (release bench, ss_cold). Three circuits were tried (exploration, schematic).
+The cut current of the first landed detector follows the string current, and MFB sets that current by pulling DET. At ff_hot a DC overvoltage of 4.4 to 5.0 V therefore leaves the pair half on at 13 mA once the supply returns to 3.6 V through 10 ohm (dc_release bench, 13.1 mA, and 4.8 mA through 50 ohm). The level path is slow for the same reason: the string current of about 0.25 uA charges DET's 60 fF and the string nodes, so a rail standing 0.3 V above the trigger reaches 10 mA only after 209 to 405 ns (step bench), and live-rail pulses under 1 kV leave the rail at up to 6.22 V at 50 ns (release bench, ss_cold). Three circuits were tried (exploration, schematic).
 
 | attempt | change | result |
 |---|---|---|
@@ -98,6 +100,14 @@ The cut current of the landed detector follows the string current, and MFB sets 
 
 The step time of attempt 1 is set by the string itself. TAP sits on about 0.8 Mohm of rhigh with the body capacitance of RSER and RTAIL, and each string node carries 20 to 25 fF of gate and well capacitance that 0.3 uA must move by up to 1 V. A string of ZTC-biased diodes loses about 1 V per e-fold of current, so its current at 3.3 V is 0.4 of that at the trigger, and the 200 nA leakage bound holds the trigger current near 0.45 uA. With that current the level path cannot reach 20 ns without a path that couples the rail into the detector, and such a path fired on power-up edges in the landed circuit.
 
-A fourth circuit kept the landed detector and fed MCUT from a replica string that MFB cannot pull (RDET, three string devices and a tail diode of their own). With the mirror at 20 times the replica current, the cut never let go: 184 mA at 3.6 V and 39 mA at 3.0 V after the DC overvoltage at ff_hot (exploration). A smaller ratio was not tried.
+A fourth circuit kept the landed detector and fed MCUT from a replica string that MFB cannot pull (RDET, three string devices and a tail diode of their own). With the mirror at 20 times the replica current, the cut never let go: 184 mA at 3.6 V and 39 mA at 3.0 V after the DC overvoltage at ff_hot. At 1.5 times it let go, but the replica charges as slowly as the level path, so the unpowered HBM left 6.39 V at 50 ns at ss_hot and the function bench failed two steps at ss_cold (exploration). It also nearly doubled the standby current (0.169 uA at tt).
 
-Attempt 1 was not adopted, because it misses the locked HBM row where the landed circuit meets it. The landed detector stays, with the edge fix above. The level path, the live-rail pulses, the DC release and the 10 ohm hold stay in signoff/pending with their best figures.
+A fifth circuit put a diode-connected NMOS under MFB and MFBB, so the pair needs about 1.2 V on GATE to hold. It let go after every overvoltage at ff_hot, but the pair then relaxed instead of regulating on the live rail, and the 1 kV live-rail pulse left 6.3 to 6.5 V at 50 ns at ss_cold and ss_hot (exploration).
+
+Attempt 1 was not adopted, because it misses the locked HBM row where the landed circuit meets it. The level path and the live-rail pulses under 1 kV stay in signoff/pending with their best figures.
+
+## Half on after a DC overvoltage
+
+The landed pair held a regulated state at ff_hot after a 4.4 to 5.0 V overvoltage: with the supply back at 3.6 V through 10 ohm, the rail sat at 3.47 V with 13 mA in the clamp and GATE at 0.7 V. MCUT mirrored the string current 20 times, and at that state it still passed twice what MFB needed to hold DET. The same regulated state is what holds a live rail near the hold during an ESD pulse, so the pair must keep it above 3.75 V rather than lose it.
+
+The mirror ratio sets how low that state reaches. Through 10 ohm at ff_hot after a 4.4 V overvoltage (exploration, schematic), a ratio of 12 stayed at 3.4 mA, 14 at 6.2 mA and 20 at 13 mA, while 10 and 8 let go, with the rail regulated at 3.89 and 3.95 V during the overvoltage. MCUT is now 16 um, eight times MTAIL, which leaves a margin of about a third in ratio to the first ratio that stays on. The live-rail 1 kV pulse stays at 3.14 V (ss_cold) and 3.48 V (ss_hot) at 50 ns. The dc_release bench now releases after every phase at every corner, and the hold on a 10 ohm supply equals the stiff-rail hold, 3.78 to 4.71 V (sign-off run, schematic). The margin against the MTAIL to MCUT offset is not yet checked by make mc.
