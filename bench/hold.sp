@@ -25,8 +25,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* cap the step at 0.2 us and tie floating nodes through 100 Gohm, because the solver otherwise stops on the release of the pair
-option rshunt=1e11
+* use trapezoidal steps of at most 0.2 us and tie floating nodes through 100 Gohm, because gear stops on the release of the pair at ff_cold
+option rshunt=1e11 method=trap
 
 * save the rails and the drain current of every clamp device
 save v(stiff) v(vdd)

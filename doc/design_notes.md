@@ -14,7 +14,7 @@ The trigger bench then stopped with "timestep too small" on node vdd in 1 of 150
 
 With the 1.5 pF capacitor on GATE the trigger bench stopped again, in 1 of 150 mismatch samples at tt and once at ff_hot, at the start of regeneration. The trigger, trigger_temp and step ramps now add abstol=1e-10 and vntol=1e-5 and cap the step at 0.2 us, which ran 40 of 40 fixed-seed samples of the failing case without a stop (exploration). The hold bench stopped whenever its stiff rail went through a 1 mohm resistor to share a deck with the 10 ohm run, so it now runs one clamp on the ideal source and one through 10 ohm in the same transient.
 
-With MCUT at eight times, the pair regulates instead of latching, and the solver stopped on other releases: the hold bench at ff_cold and ff_hot, the dc_release bench at tt and ff_hot, and the release bench in 2 to 3 of 32 mismatch samples at ss_cold (on the clamp's PSP gate node at the pulse edge). Every deck now runs with abstol=1e-10 and vntol=1e-5, the hold ramp caps its step at 0.2 us, dc_release at 50 ns and release at 0.5 ns. Each of these passed its failing case, and the release bench passed 32 of 32 fixed-seed samples at ss_cold (exploration). The failures are sensitive to small changes, so a new stop should be read as a solver fault first.
+With MCUT at eight times, the pair regulates instead of latching, and the solver stopped on other releases: the hold bench at ff_cold and ff_hot, the dc_release bench at tt and ff_hot, and the release bench in 2 to 3 of 32 mismatch samples at ss_cold (on the clamp's PSP gate node at the pulse edge). Every deck now runs with abstol=1e-10 and vntol=1e-5, the hold ramp caps its step at 0.2 us and integrates with the trapezoidal rule (gear stopped at ff_cold in CI), dc_release at 50 ns and release at 0.5 ns. Each of these passed its failing case, and the release bench passed 32 of 32 fixed-seed samples at ss_cold (exploration). The failures are sensitive to small changes, so a new stop should be read as a solver fault first.
 
 ## MP leaks at ff_hot
 
