@@ -19,7 +19,7 @@ xcg GATE VSS cap_cmim w=32u l=32u
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
 * cut device, mirrors the string current 8 times
-* the latch lets go once the string current falls; from 11 times up it stays half on at ff_hot after a 4.4 V overvoltage on a 10 ohm supply
+* the latch lets go once the string current falls; from 12 times up it stays half on at ff_hot after a 4.4 V overvoltage on a 10 ohm supply
 xmcut CUT TAP VSS VSS sg13_hv_nmos w=16u l=1u ng=4
 
 * boost pull-up, four 10 um fingers

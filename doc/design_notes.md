@@ -72,7 +72,7 @@ After the edge fix, `make crossings` was run again on every bench at ff_wcs_hot,
 
 `make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 9 to 12 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.90 to 2.02 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
 
-`make mc` now runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. It has not been run to the end with the present circuit, so no 100-sample figure is quoted here. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row reads 3.43 V at ss_hot as mean plus three sigma.
+`make mc` now runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. It has not been run to the end with the present circuit, so no 100-sample figure is quoted here. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row read 3.43 V at ss_hot as mean plus three sigma in the run before MCUT went to eight times.
 
 ## EOS_FLAG at power-up
 
