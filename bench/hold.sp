@@ -3,30 +3,36 @@
 .include ../spice/bilevel_clamp.sp
 
 * fire the pair at 5.2 V, then ramp down at 1 V/ms
-* one clamp on the stiff source, one through 10 ohm, each rail with 100 pF
-vstiff stiff 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+* one clamp on a 0.1 ohm source, one through 10 ohm, each rail with 100 pF
+* the 0.1 ohm bounds the current as the pair regenerates, which otherwise stops the solver in a few mismatch samples
+vstiff stiff_src 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
 vsrc src 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+rstiff stiff_src stiff 0.1
 cstiff stiff 0 100p
 rsrc src vdd 10
 crail vdd 0 100p
 
-* core supply with its rail capacitance, and the flag loads
+* core supplies with their rail capacitance, and the flag loads
+* give each clamp its own core supply, because a shared VDDL couples one flag stage's release into the other and stops the solver
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
+vcore_sup core_sup 0 {vddl}
+rcore_sup core_sup vddl_sup 10
+ccore_sup vddl_sup 0 100p
 xdut stiff 0 vddl flag_stiff bilevel_clamp
 xload_stiff flag_stiff_b flag_stiff vddl 0 sg13g2_inv_1
 cflag_stiff flag_stiff 0 20f
-xsup vdd 0 vddl flag bilevel_clamp
-xload flag_b flag vddl 0 sg13g2_inv_1
+xsup vdd 0 vddl_sup flag bilevel_clamp
+xload flag_b flag vddl_sup 0 sg13g2_inv_1
 cflag flag 0 20f
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* use trapezoidal steps of at most 0.2 us and tie floating nodes through 100 Gohm, because gear stops on the release of the pair at ff_cold
-option rshunt=1e11 method=trap
+* cap the step at 0.2 us and tie floating nodes through 100 Gohm
+option rshunt=1e11
 
 * save the rails and the drain current of every clamp device
 save v(stiff) v(vdd)

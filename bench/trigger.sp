@@ -2,9 +2,10 @@
 
 .include ../spice/bilevel_clamp.sp
 
-* rail ramp at 1 V/ms through the supply resistor
+* rail ramp at 1 V/ms from a 0.1 ohm source
+* behind 10 ohm the rail snaps down as the pair regenerates, before the clamp passes 10 mA, and reads up to 0.12 V under the DC trigger
 vsrc src 0 pwl(0 0 5.5m 5.5)
-rsrc src vdd 10
+rsrc src vdd 0.1
 crail vdd 0 100p
 
 * core supply with its rail capacitance, and the flag load
@@ -18,8 +19,8 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* tighten the solver, cap the step at 0.2 us and tie floating nodes through 100 Gohm, because it otherwise stops on the regeneration of the pair
-option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
+* cap the step at 0.2 us and tie floating nodes through 100 Gohm, because the solver otherwise stops on the regeneration of the pair
+option rshunt=1e11
 
 * save the drain current of every clamp device
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16

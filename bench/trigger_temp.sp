@@ -2,9 +2,10 @@
 
 .include ../spice/bilevel_clamp.sp
 
-* rail ramp at 1 V/ms through the supply resistor
+* rail ramp at 1 V/ms from a 0.1 ohm source
+* behind 10 ohm the rail snaps down as the pair regenerates, before the clamp passes 10 mA, and reads up to 0.12 V under the DC trigger
 vsrc src 0 pwl(0 0 5.5m 5.5)
-rsrc src vdd 10
+rsrc src vdd 0.1
 crail vdd 0 100p
 
 * core supply with its rail capacitance, and the flag load
@@ -19,8 +20,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tighten the solver and tie floating nodes through 100 Gohm, as in the trigger bench
-option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
+* tie floating nodes through 100 Gohm, as in the trigger bench
+option rshunt=1e11
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

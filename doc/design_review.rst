@@ -137,7 +137,7 @@ The landed circuit was read as a netlist and run on decks of the review's own at
      - A 1 to 3 ns supply edge to 3.6 V at ff_hot fires the clamp (92 to 137 mA) and leaves it half on at 13.5 mA with EOS_FLAG high.
      - breaks edge immunity at a locked corner
      - The edge capacitor on TAP is removed and a 1.5 pF MIM capacitor on GATE divides the clamp's own coupling.
-     - edges bench, rows edge_peak (0.73 mA at ff_hot), edge_settle (0.27 nA) and edge_flag (1.2e-5 of VDDL).
+     - edges bench, rows edge_peak (0.92 mA at ff_hot), edge_settle (0.013 nA) and edge_flag (1.2e-5 of VDDL).
    * - T2
      - At fast MOS with wcs rhigh at 125 C the trigger is 3.72 V and the hold 3.37 V, so edges fire the clamp and it stays on at 3.6 V.
      - latches at a crossing
@@ -146,18 +146,18 @@ The landed circuit was read as a netlist and run on decks of the review's own at
    * - T3
      - On a live rail the pair lets go at the hold, so the rail sits near the hold; 4.80 V at ss_cold, 5.16 V at a crossing.
      - near the 5.0 V bound
-     - MCUT mirrors the string eight times instead of twenty, which lowers the hold at ss_cold. The hold window is now a row at both ends, on a stiff rail and on a 10 ohm supply.
-     - rows hold, hold_max, hold_supply and hold_supply_max (3.78 to 4.71 V), live_hbm_clamp (at most 3.48 V for 1 kV).
+     - MCUT mirrors the string six times instead of twenty, and the two-device detector narrows the trigger, so the hold spans 3.80 to 4.24 V. The hold window is a row at both ends, on a stiff rail and on a 10 ohm supply.
+     - rows hold, hold_max, hold_supply and hold_supply_max (3.80 to 4.24 V), live_hbm_clamp (at most 4.46 V for 1 kV).
    * - T4
      - The trigger falls 0.35 to 0.42 V from -40 to 125 C.
      - takes 40% of the window
-     - A detector that met it was not adopted (doc/design_notes.md, A detector that MFB cannot load).
-     - trigger_temp bench, row trigger_temperature (-0.41 V at ss, missed, listed).
+     - Two string devices at about twice their ZTC current, with RDET of 720 um and RBOOST of 400 um (doc/design_notes.md, Trigger over temperature).
+     - trigger_temp bench, row trigger_temperature (-0.015 to +0.069 V).
    * - T5
      - The ss_cold trigger's mean plus three sigma is 40 mV under 5.0 V, and only the low edge was checked.
      - thin margin
-     - Both ends are now rows.
-     - row trigger_mismatch_high (30 samples at every corner).
+     - Both ends are now rows, and the trigger spans 4.49 to 4.71 V.
+     - rows trigger_mismatch and trigger_mismatch_high (30 samples at every corner).
    * - T6
      - The unpowered HBM peak is 6.69 V at ss_hot against the 6.5 V stretch bound.
      - stretch row
@@ -166,18 +166,18 @@ The landed circuit was read as a netlist and run on decks of the review's own at
    * - T7
      - At ff_hot a 4.4 to 5.0 V overvoltage through 10 ohm leaves the pair half on at 13.5 mA once the supply returns to 3.6 V.
      - breaks release on a live supply at a locked corner
-     - MCUT mirrors the string eight times instead of twenty; from about twelve times up the state stays. Three cuts that follow the rail alone were tried first and are recorded in doc/design_notes.md.
-     - dc_release bench, rows dc_release_36, dc_release_overvoltage, dc_release_50ohm (at most 0.31 uA at ff_hot) and hold_supply.
+     - MCUT mirrors the string six times instead of twenty; from about twelve times up the state stays. Three cuts that follow the rail alone were tried first and are recorded in doc/design_notes.md.
+     - dc_release bench, rows dc_release_36, dc_release_overvoltage, dc_release_50ohm (at most 0.27 uA at ff_hot) and hold_supply.
    * - T8
      - Pulses of 250 to 800 V on a live rail leave it at 5.10 to 6.22 V at 50 ns, because the level path takes 100 to 200 ns.
      - breaks the live-rail bound below 1 kV
      - None yet. Three attempts are recorded; the best reached 101 ns.
-     - step bench, row level_speed (209 to 405 ns, listed); release bench over five pulse levels, row live_pulse_clamp (6.22 V at ss_cold, listed).
+     - step bench, row level_speed (165 to 335 ns, listed); release bench over five pulse levels, row live_pulse_clamp (5.45 V at ss_hot, listed).
    * - T9
      - The MTAIL to MCUT mirror offset moves the live clamp voltage by about 17 mV per mV at ss_cold.
      - breaks the live-rail bound for a 1.5 to 3 sigma part
-     - None in the circuit yet. The row now carries mismatch samples.
-     - row live_hbm_clamp_mismatch (30 samples, mean plus 3 sigma 3.43 V at ss_hot).
+     - None in the circuit. The live-rail row and the hold carry mismatch samples.
+     - rows live_hbm_clamp_mismatch (30 samples, mean plus 3 sigma 4.79 V at ss_hot) and hold_mismatch (see V4).
    * - T10
      - The settle figure compared the clamp with itself 18 us later, so a stuck clamp read zero.
      - a locked row that could not fail on its own failure
@@ -223,3 +223,65 @@ A detector that MFB cannot load (a string from VDD, a matched rhigh pair at its 
      - no loop stability shown
      - Not adopted.
      - dc_release bench (rows at 1 us after each return).
+
+Review of the landed circuit
+----------------------------
+
+The landed circuit (eight-times mirror, no TAP capacitor, 1.5 pF on GATE) was reviewed by a reviewer with no part in it, given the requirements, the plan and a short description of the changes. It worked the cases by hand and ran them on decks of its own, mostly at the worst corner. V1 and V9 led to the detector of doc/design_notes.md, Trigger over temperature. Figures after the fix are from the sign-off run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V1
+     - The DC trigger at ss_cold is 5.05 V on a stiff sweep.
+     - breaks the trigger row
+     - The two-device detector brings the trigger to 4.49 to 4.71 V.
+     - trigger bench from a 0.1 ohm source, rows trigger, trigger_mismatch and trigger_mismatch_high.
+   * - V2
+     - Live-rail pulses of 300 to 650 V leave the rail at 4.9 to 6.6 V at 50 ns, and a step 0.3 V above the trigger takes 206 to 414 ns to reach 10 mA.
+     - breaks the level-path rows
+     - None. The level path is still set by RDET charging DET.
+     - rows level_speed (165 to 335 ns) and live_pulse_clamp (5.45 V at ss_hot), both listed.
+   * - V3
+     - The 1.5 pF on GATE adds 0.5 to 0.8 V to the HBM peak.
+     - stretch row, risk to the clamp's gate oxide
+     - None. The capacitor keeps the 1 ns supply edges quiet (T1), which binds.
+     - row hbm_peak (stretch, 8.23 V at ss_hot, listed).
+   * - V4
+     - At ff_hot the hold is 3.71 V, and a mirror offset of 15 mV (3 sigma) leaves the clamp on at 3.6 V.
+     - breaks the hold window
+     - MCUT at six times MTAIL and the narrower trigger give 3.80 V at ff_hot. The offset term is not reduced: larger MTAIL and MCUT devices charged TAP too slowly under HBM.
+     - rows hold and hold_mismatch (mean less 3 sigma, listed with its figure).
+   * - V5
+     - At ss_cold the hold is 4.70 V, and the regulated on-branch is at 5.07 V for 0.5 A.
+     - near the bound, risk for a sustained live-rail current
+     - The hold at ss_cold is now 4.24 V. The on-branch is not a row.
+     - rows hold_max and hold_mismatch_high.
+   * - V6
+     - At fast MOS with wcs rhigh at 125 C the clamp stays on at a live supply.
+     - latches at a crossing
+     - See make crossings in doc/design_notes.md.
+     - make crossings, crossing rows in signoff/pending.
+   * - V7
+     - At slow MOS with bcs rhigh at -40 C the trigger is 5.40 V and the hold 4.95 V.
+     - outside both windows at a crossing
+     - See make crossings in doc/design_notes.md.
+     - make crossings.
+   * - V8
+     - At ff_cold EOS_FLAG passes half of VDDL only at 13 mA of clamp current.
+     - risk
+     - None. The flag follows GATE, which sits near MSHIFT's threshold on the regulated branch.
+     - row flag_delay (stretch) measures the flag under HBM only.
+   * - V9
+     - Behind 10 ohm the trigger bench read the rail after the snap, 0.1 V under the DC trigger.
+     - a row that could pass a failing part
+     - The trigger benches ramp from a 0.1 ohm source.
+     - trigger and trigger_temp benches.
+
+Cases that the reviewer ran on the landed circuit and found met: leakage (85.5 nA at tt, 5.47 uA at ff_hot), supply edges of 1 ns to 100 us to 3.6 and 3.9 V, dips and ringing on a live rail at ff_hot, the unpowered and live 1 kV pulses at every corner, release after a DC overvoltage at ff_hot, and a VDDL edge with VDD off.

@@ -18,14 +18,15 @@ xcg GATE VSS cap_cmim w=32u l=32u
 * stays off at the 0.5 V that supply edges couple onto GATE
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
-* cut device, mirrors the string current 8 times
-* the latch lets go once the string current falls; from 12 times up it stays half on at ff_hot after a 4.4 V overvoltage on a 10 ohm supply
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=16u l=1u ng=4
+* cut device, six MTAIL units
+* the pair lets go once the mirrored string current falls, so the ratio sets the hold, 3.68 V at 8 times and 3.80 V at 6 times at ff_hot
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=12u l=1u ng=6
 
 * boost pull-up, four 10 um fingers
 * its gate rests exactly at VDD, so it adds no standby leakage
+* 400 um of rhigh lets MFBB's share of the cut current pull BOOST down under an HBM pulse, while 600 um holds the pair on at 3.6 V
 xmboost GATE BOOST VDD VDD sg13_hv_pmos w=40u l=0.45u ng=4
-xrboost VDD BOOST VDD rhigh w=0.5u l=200u b=0
+xrboost VDD BOOST VDD rhigh w=0.5u l=400u b=0
 
 * boost pull-down, shares the cut device with MFB
 xmfbb BOOST GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1

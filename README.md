@@ -80,12 +80,12 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, about 3 Mohm), three sg13_hv PMOS diodes, MTAIL (sg13_hv NMOS diode), a 60 fF MIM capacitor on DET, estimated well junctions | sets the trigger at 0.16 to 0.34 uA of string current and mirrors the string current to the thyristor |
+| detector | spice/detector.sp | RDET (rhigh, about 2.3 Mohm), two sg13_hv PMOS diodes at about twice their ZTC current, MTAIL (sg13_hv NMOS diode), a 60 fF MIM capacitor on DET, estimated well junctions | sets a trigger that moves under 0.1 V from -40 to 125 C and mirrors the string current to the thyristor |
 | thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation at 3.3 V and 27 C the string carries about 84 nA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current eight times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.78 to 4.71 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
+In normal operation at 3.3 V and 27 C the string carries about 0.15 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
 ## Using it
 
@@ -123,10 +123,10 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 
 | bench | stimulus | figures |
 |---|---|---|
-| trigger | rail ramped at 1 V/ms through 10 ohm, stopped past the first 10 mA | vtrig_v, istring_33_na, istring_trig_na |
+| trigger | rail ramped at 1 V/ms from a 0.1 ohm source, stopped past the first 10 mA | vtrig_v, istring_33_na, istring_trig_na |
 | trigger_temp | the trigger ramp at -40 C and at 125 C in one deck | vtrig_cold_v, vtrig_hot_v, dvtrig_v |
 | step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
-| hold | rail to 5.2 V, then down at 1 V/ms, on a stiff source and through 10 ohm | vhold_v, vhold_supply_v |
+| hold | rail to 5.2 V, then down at 1 V/ms, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
 | release | pulses of 250, 400, 600, 800 V and 1 kV on a rail held at 3.6 V through 10 ohm, and 1 kV with VDDL off | iclamp_1us_ua, live_50ns_v, live_peak_v (worst pulse), live_1kv_50ns_v |
 | dc_release | 4.4, 4.7, 5.0 and 5.5 V for 10 us through 10 ohm, returned to 3.6 V in 0.1 us and in 10 us, 5.5 V returned to 3.3 and 3.0 V, and the 0.1 us returns through 50 ohm | fired, iclamp_36_ua (worst phase), iclamp_55_36_ua, iclamp_33_ua, iclamp_30_ua, iclamp_50ohm_ua |

@@ -16,6 +16,10 @@ With the 1.5 pF capacitor on GATE the trigger bench stopped again, in 1 of 150 m
 
 With MCUT at eight times, the pair regulates instead of latching, and the solver stopped on other releases: the hold bench at ff_cold and ff_hot, the dc_release bench at tt and ff_hot, and the release bench in 2 to 3 of 32 mismatch samples at ss_cold (on the clamp's PSP gate node at the pulse edge). Every deck now runs with abstol=1e-10 and vntol=1e-5, the hold ramp caps its step at 0.2 us and integrates with the trapezoidal rule (gear stopped at ff_cold in CI), dc_release at 50 ns and release at 0.5 ns. Each of these passed its failing case, and the release bench passed 32 of 32 fixed-seed samples at ss_cold (exploration). The failures are sensitive to small changes, so a new stop should be read as a solver fault first.
 
+The hold bench still stopped in 8 of 150 mismatch samples once it carried a mismatch row. Its two clamps shared one VDDL, so the release of one flag stage disturbed the other clamp at its own release. Each clamp now has its own core supply. Tighter tolerances only moved the stops to other samples: reltol=1e-4 stopped 13 of 150, and the trapezoidal rule and smaller steps each failed a different few. Raising the iteration limit of a time point from 10 to 100 (itl4=100) ran all 13 failing cases and the one failing trigger sample without a stop at reltol=1e-3 (exploration), so every deck now runs with it, and the trigger and hold ramps drop their own reltol=1e-4. The hold bench then still stopped in 4 of 150 samples as its stiff clamp fired, so that clamp now sits on a 0.1 ohm source, which bounds the current of the regeneration. The trigger ramp from a 1 mohm source also stopped as the pair regenerated. A 0.1 ohm source reads 1 mV under the 1 mohm figure (exploration).
+
+The hold bench still stops in 1 to 4 of 30 mismatch samples at tt, ff_cold and ff_hot, at the firing or the release of the pair. Four settings were each run on the 30 samples of every corner: the trapezoidal rule, trtol=1, gmin=1e-10, and the present deck. Each ran the cases that had failed before and stopped in a similar share of other samples, so the stop follows the sample's operating point and no setting removed it. The rows hold_mismatch and hold_mismatch_high stand in signoff/pending with the figures of the corners where every sample ran. The five nominal hold runs did not stop in any sign-off or bench run of the present circuit.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
@@ -111,3 +115,27 @@ Attempt 1 was not adopted, because it misses the locked HBM row where the landed
 The landed pair held a regulated state at ff_hot after a 4.4 to 5.0 V overvoltage: with the supply back at 3.6 V through 10 ohm, the rail sat at 3.47 V with 13 mA in the clamp and GATE at 0.7 V. MCUT mirrored the string current 20 times, and at that state it still passed twice what MFB needed to hold DET. The same regulated state is what holds a live rail near the hold during an ESD pulse, so the pair must keep it above 3.75 V rather than lose it.
 
 The mirror ratio sets how low that state reaches. Through 10 ohm at ff_hot after a 4.4 V overvoltage (exploration, schematic), a ratio of 12 stayed at 3.4 mA, 14 at 6.2 mA and 20 at 13 mA, while 10 and 8 let go, with the rail regulated at 3.89 and 3.95 V during the overvoltage. MCUT is now 16 um, eight times MTAIL, which leaves a margin of about a third in ratio to the first ratio that stays on. The live-rail 1 kV pulse stays at 3.14 V (ss_cold) and 3.48 V (ss_hot) at 50 ns. The dc_release bench now releases after every phase at every corner, and the hold on a 10 ohm supply equals the stiff-rail hold, 3.78 to 4.71 V (sign-off run, schematic). The margin against the MTAIL to MCUT offset is not yet checked by make mc.
+
+## Trigger read after the snap
+
+The trigger benches ramped the rail through 10 ohm into 100 pF and read the rail where the clamp current passed 10 mA. The pair regenerates before the clamp reaches 10 mA and discharges the rail capacitor, so the rail had already snapped down when it was read. At ss_cold the bench read 4.93 V where a stiff sweep gives 5.06 V, over the 5.0 V limit (exploration, the landed circuit). The trigger and trigger_temp benches now ramp the rail from a 0.1 ohm source, so the figure is the DC trigger within a few millivolts. With that reading, the landed detector missed the trigger row at ss_cold, and the detector of the next note replaced it.
+
+## Trigger over temperature
+
+The landed trigger fell 0.36 to 0.43 V from -40 to 125 C (0.1 ohm source, exploration). MP's gate voltage at the trigger and MTAIL's both fall with temperature, and three string devices sit under their ZTC current and add to the fall. Three string devices cannot sit above it, because each would then drop about 1.3 V and put the trigger above 5.5 V. With two devices, each drops about 1.5 V at twice its ZTC current and gains about +0.8 mV/K, which cancels MP and MTAIL.
+
+Re-centering the landed detector was tried first. RDET of 1300 um with MCUT at five times MTAIL brought the trigger to 4.09 to 4.93 V and the hold to 3.80 to 4.70 V, but MP then leaked 11.4 uA at ff_hot against 10 uA, because DET sits closer to VDD at 3.6 V when the trigger is low, and the temperature term grew to -0.50 V (sign-off run --only spec on a copy, schematic).
+
+These two-device detectors were run through the whole sign-off set on copies of the project (schematic, with the 1 mohm trigger source):
+
+| attempt | change | result |
+|---|---|---|
+| 1 | string 0.5 um / 10 um, RDET 650 um | temperature term -0.006 to +0.080 V, trigger 4.50 to 4.72 V, every locked row met, but leak_typical 0.205 uA, the HBM rail at 50 ns 4.71 V at ff_hot and the hold 3.76 V |
+| 2 | string 0.5 um / 20 um, RDET 1300 um | leakage 0.115 uA and temperature term -0.057 to +0.015 V, but the HBM rail at 50 ns 5.35 V (locked row), hold 3.73 V, 1 kV on the live rail 5.48 V, and the function bench failed |
+| 3 | string 0.5 um / 12 um, RDET 800 um, RBOOST 600 um | HBM rail at 50 ns 4.24 V and leakage 0.175 uA, but after an HBM pulse or a DC overvoltage the pair stays on at ff_hot, 7.4 and 8.9 mA at 3.6 V |
+| 4 | string 0.5 um / 11 um, RDET 720 um, RBOOST 400 um | every row met except the hold, 3.68 V at ff_hot |
+| 5 | attempt 4 with MTAIL 4 um / 2 um and MCUT six of them | HBM rail at 50 ns 5.87 V at ss_hot, because TAP charges slowly |
+
+The unpowered HBM figure decides between them. With three devices the string turns off once MFB pulls DET down, and TAP holds its charge for the length of the pulse, so the pair stays full on (GATE 2.8 V, rail 3.0 V at 50 ns at ff_hot). Two devices still conduct with DET near 3.4 V, so the pair sits on its regulated branch with GATE at 2.4 to 2.6 V and the rail at 4.7 to 5.2 V. A longer RBOOST lets the share of the cut current that MFBB carries pull BOOST down and turn MBOOST on, which lowered that figure from 4.69 V to 4.16 V at ff_hot, but at 600 um the boost held the pair on after the pulse.
+
+The detector is attempt 4 with MCUT at six times MTAIL, which raises the hold at ff_hot to 3.80 V.
