@@ -3,7 +3,7 @@
 .subckt detector VDD DET TAP VSS
 
 * sense resistor, about 2.3 Mohm, drawn over an n-well tied to VDD
-* about 0.4 uA through it opens MP, and the well puts its capacitance on VDD
+* about 0.33 uA through it opens MP, and the well puts its capacitance on VDD
 xrdet VDD DET VDD rhigh w=0.5u l=720u b=0
 
 * string, each device in its own n-well

@@ -20,47 +20,49 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch row gives the mean less and plus three sigma of 30 fixed-seed samples. Binding rows come from extracted transistors once the layout exists. Until then every figure below is from the schematic, with estimated wire loads and the kit's junction areas. The real-number model is not built yet, so its row is empty.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the sign-off run of 2026-12-24 (hold rows at ff_cold missing: the solver stopped there before the hold deck moved to trapezoidal steps), on the schematic netlists.
+Figures from the sign-off run of the spec group on the schematic, 2026-12-24, with the present circuit and the hold bench before its stiff clamp moved to a 0.1 ohm source, on the schematic netlists.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trigger | min 4.0, max 5.0 V | 4.63 | 4.93 | 4.52 | 4.56 | 4.21 |
-| trigger_mismatch | min 4.0 V | 4.59 to 4.66 | 4.9 to 4.96 | 4.48 to 4.55 | 4.53 to 4.6 | 4.17 to 4.25 |
-| hbm_clamp | max 5.0 V | 2.96 | 3.18 | 3.46 | 3 | 3.04 |
-| hbm_peak | max 6.5 V (stretch) | 7.65 | 7.69 | 8.26 | 7.09 | 7.76 |
-| quiet_fast_peak | max 5 mA | 6.58e-04 | 1.32e-06 | 3.99e-03 | 3.55e-04 | 0.117 |
-| quiet_fast_settle | min -100, max 100 nA | 8.89e-07 | 1.63e-10 | 2.32e-03 | 1.52e-09 | 1.59e-03 |
-| quiet_slow_peak | max 5 mA | 1.48e-07 | 3.50e-11 | 1.24e-05 | 4.35e-09 | 3.04e-04 |
-| quiet_slow_settle | min -100, max 100 nA | -4.58e-08 | -8.58e-11 | 2.73e-05 | 7.64e-10 | 4.14e-04 |
-| quiet_overshoot_peak | max 5 mA | 1.53e-03 | 3.57e-06 | 7.71e-03 | 1.06e-03 | 0.237 |
-| quiet_overshoot_settle | min -100, max 100 nA | 1.61e-05 | 5.84e-10 | 0.0263 | 5.46e-08 | 0.265 |
-| release | max 100 uA | 1.46e-04 | 3.43e-08 | 0.0128 | 4.27e-06 | 0.295 |
-| leak_typical | max 0.2 uA | 0.0848 |  |  |  |  |
-| leak_fast_hot | max 10 uA |  |  |  |  | 5.45 |
+| trigger | min 4.0, max 5.0 V | 4.62 | 4.71 | 4.69 | 4.49 | 4.55 |
+| trigger_mismatch | min 4.0 V | 4.6 to 4.65 | 4.69 to 4.73 | 4.66 to 4.72 | 4.46 to 4.51 | 4.52 to 4.59 |
+| hbm_clamp | max 5.0 V | 4.4 | 4.44 | 4.62 | 4.22 | 4.46 |
+| hbm_peak | max 6.5 V (stretch) | 7.58 | 7.63 | 8.23 | 6.97 | 7.64 |
+| quiet_fast_peak | max 5 mA | 7.34e-04 | 1.34e-06 | 4.47e-03 | 4.06e-04 | 0.166 |
+| quiet_fast_settle | min -100, max 100 nA | 9.83e-07 | 7.11e-11 | 5.52e-04 | 2.27e-09 | 4.21e-05 |
+| quiet_slow_peak | max 5 mA | 1.55e-07 | 3.50e-11 | 1.29e-05 | 4.86e-09 | 2.65e-04 |
+| quiet_slow_settle | min -100, max 100 nA | 1.08e-07 | 2.22e-12 | 1.95e-05 | -7.66e-10 | 2.32e-06 |
+| quiet_overshoot_peak | max 5 mA | 1.95e-03 | 3.86e-06 | 9.31e-03 | 1.47e-03 | 0.398 |
+| quiet_overshoot_settle | min -100, max 100 nA | 5.63e-05 | 1.36e-09 | 9.40e-03 | 9.58e-07 | 0.0134 |
+| release | max 100 uA | 1.52e-04 | 3.44e-08 | 0.0128 | 4.64e-06 | 0.256 |
+| leak_typical | max 0.2 uA | 0.188 |  |  |  |  |
+| leak_fast_hot | max 10 uA |  |  |  |  | 3.96 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 4.28 | 6.13 | 3.63 | 4.7 | 3.25 |
+| flag_delay | max 20 ns (stretch) | 3.3 | 4.83 | 3.02 | 3.86 | 2.82 |
 | model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| trigger_mismatch_high | max 5.0 V | 4.59 to 4.66 | 4.9 to 4.96 | 4.48 to 4.55 | 4.53 to 4.6 | 4.17 to 4.25 |
-| trigger_temperature | min -0.1, max 0.1 V | -0.391 | -0.416 |  | -0.349 |  |
-| hold | min 3.75 V |  |  |  |  |  |
-| hold_max | max 4.75 V |  |  |  |  |  |
-| hold_supply | min 3.75 V |  |  |  |  |  |
-| hold_supply_max | max 4.75 V |  |  |  |  |  |
-| level_speed | max 20 ns | 302 | 334 | 422 | 212 | 264 |
-| edge_peak | max 5 mA | 9.69e-03 | 2.70e-05 | 0.0215 | 0.0193 | 0.735 |
-| edge_settle | min -100, max 100 nA | 1.61e-05 | 5.86e-10 | 0.0263 | 5.46e-08 | 0.265 |
+| trigger_mismatch_high | max 5.0 V | 4.6 to 4.65 | 4.69 to 4.73 | 4.66 to 4.72 | 4.46 to 4.51 | 4.52 to 4.59 |
+| trigger_temperature | min -0.1, max 0.1 V | 0.0177 | -0.0148 |  | 0.0686 |  |
+| hold | min 3.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
+| hold_max | max 4.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
+| hold_supply | min 3.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
+| hold_supply_max | max 4.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
+| hold_mismatch | min 3.75 V |  |  |  |  |  |
+| hold_mismatch_high | max 4.75 V |  |  |  |  |  |
+| level_speed | max 20 ns | 238 | 270 | 335 | 165 | 210 |
+| edge_peak | max 5 mA | 0.0106 | 2.80e-05 | 0.0235 | 0.0221 | 0.919 |
+| edge_settle | min -100, max 100 nA | 5.63e-05 | 1.36e-09 | 9.41e-03 | 9.58e-07 | 0.0134 |
 | edge_flag | max 0.1 | 5.14e-08 | 3.76e-09 | 5.56e-07 | 5.60e-08 | 1.15e-05 |
-| dc_release_fired | min 4 | 6 | 4 | 8 | 8 | 10 |
-| dc_release_36 | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0128 | 4.34e-06 | 0.308 |
-| dc_release_overvoltage | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0128 | 4.34e-06 | 0.308 |
-| dc_release_33 | max 100 uA | 1.26e-04 | 2.86e-08 | 0.0107 | 3.54e-06 | 0.194 |
-| dc_release_30 | max 100 uA | 1.08e-04 | 2.34e-08 | 9.58e-03 | 2.89e-06 | 0.161 |
-| dc_release_50ohm | max 100 uA | 1.48e-04 | 3.49e-08 | 0.0127 | 4.34e-06 | 0.306 |
-| live_hbm_clamp | max 5.0 V | 3.06 | 3.14 | 3.48 | 2.77 | 3.14 |
-| live_hbm_clamp_mismatch | max 5.0 V | 3.04 to 3.09 | 3.11 to 3.17 | 3.46 to 3.5 | 2.72 to 2.82 | 3.11 to 3.17 |
-| live_pulse_clamp | max 5.0 V | 6.12 | 6.22 | 6.19 | 5.23 | 5.23 |
-| live_hbm_peak | max 6.5 V (stretch) | 8.02 | 8.58 | 8.31 | 7.69 | 7.77 |
+| dc_release_fired | min 4 | 8 | 6 | 8 | 8 | 8 |
+| dc_release_36 | max 100 uA | 1.56e-04 | 3.49e-08 | 0.0131 | 4.86e-06 | 0.265 |
+| dc_release_overvoltage | max 100 uA | 1.56e-04 | 3.49e-08 | 0.0131 | 4.86e-06 | 0.265 |
+| dc_release_33 | max 100 uA | 1.27e-04 | 2.86e-08 | 0.0108 | 3.55e-06 | 0.19 |
+| dc_release_30 | max 100 uA | 1.08e-04 | 2.34e-08 | 9.58e-03 | 2.89e-06 | 0.162 |
+| dc_release_50ohm | max 100 uA | 1.56e-04 | 3.49e-08 | 0.013 | 4.86e-06 | 0.265 |
+| live_hbm_clamp | max 5.0 V | 4.24 | 4.27 | 4.46 | 4.11 | 4.32 |
+| live_hbm_clamp_mismatch | max 5.0 V | 3.92 to 4.57 | 3.86 to 4.67 | 4.11 to 4.79 | 3.79 to 4.43 | 4.02 to 4.6 |
+| live_pulse_clamp | max 5.0 V | 5.23 | 5.29 | 5.45 | 5.22 | 5.23 |
+| live_hbm_peak | max 6.5 V (stretch) | 7.57 | 7.66 | 8 | 7.11 | 7.54 |
 <!-- results end -->
 
 The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners. Rows of this design that are still missed (the trigger's temperature term, the level path speed and live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
@@ -85,7 +87,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
-In normal operation at 3.3 V and 27 C the string carries about 0.15 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
+In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
 ## Using it
 

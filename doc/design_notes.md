@@ -72,11 +72,22 @@ A segment whose drop scales with RDET makes part of the trigger a resistor ratio
 
 After the edge fix, `make crossings` was run again on every bench at ff_wcs_hot, and on the trigger and trigger_temp benches at ss_bcs_cold, before it was stopped for time. ff_hot_low and ss_cold were not rerun. At ff_wcs_hot the trigger is 3.72 V and the hold 3.38 V (3.16 V on a 10 ohm supply), so the 1 ns and 10 ns edges to 3.9 V fire the clamp (214 mA) and it stays on at 3.6 V: release 16.2 mA, dc_release 25 to 32 mA, leakage 21.7 uA, and two failed steps of the function bench. The 10 ns and 100 us ramps to 3.6 V and the 1 to 5 ns edges to 3.6 V stay quiet there, where the ramp had fired at 147 mA before. At ss_bcs_cold the trigger is 5.28 V (mean plus three sigma 5.32 V), and the temperature term is -0.53 V at ff_wcs_hot and -0.21 V at ss_bcs_cold.
 
+`make crossings` was run again on every bench at all four crossings with the two-device detector (schematic, 2026-12-24). Fast and hot at 3.0 V and slow and cold pass every binding row. They miss only rows that are already listed (live_pulse_clamp, level_speed, the stretch peaks) and the hold mismatch rows, whose runs stop the solver as at the locked corners.
+
+| crossing | trigger | hold | rows missed |
+|---|---|---|---|
+| ff_wcs_hot | 3.90 V | 3.38 V | the 1 ns and 10 ns edges to 3.9 V fire the clamp (40 mA) and it stays on at 3.6 V, release 15.6 mA, dc_release 17.0 mA (5.0 mA through 50 ohm), leakage 18.9 uA, two failed steps of the function bench, temperature term -0.16 V |
+| ss_bcs_cold | 5.18 V (mean plus 3 sigma 5.21 V) | 4.56 V | trigger, temperature term +0.22 V, 1 kV on the live rail 5.06 V as mean plus 3 sigma |
+| ff_hot_low | 4.55 V | 3.80 V | none beyond the listed rows |
+| ss_cold | 4.71 V | 4.24 V | none beyond the listed rows |
+
+Against the landed detector (3.72 V and 5.28 V) the trigger at the two resistor crossings moved inwards by about 0.1 V at each end. The two devices above ZTC lose about 0.8 V per e-fold of string current, so the rhigh term is still about 0.5 V and adds to the MOS term at both crossings. The temperature term is cancelled only where the string current is near its value at tt: at ff_wcs_hot the current is lower and the term is -0.16 V, and at ss_bcs_cold it is higher and the term is +0.22 V. At ff_wcs_hot the clamp still stays on at a live supply. Both crossings stand in signoff/pending.
+
 ## Mismatch
 
 `make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 9 to 12 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.90 to 2.02 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
 
-`make mc` now runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. It has not been run to the end with the present circuit, so no 100-sample figure is quoted here. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row read 3.43 V at ss_hot as mean plus three sigma in the run before MCUT went to eight times.
+`make mc` runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. With the two-device detector it was run on the trigger at every corner and on the hold at tt and ss_cold, and then stopped for time, so the edges, the live-rail pulses and the DC release have no 100-sample figure. The trigger's lowest and highest samples are 4.594 to 4.643 V at tt (sigma 9.9 mV), 4.660 to 4.716 V at ss_hot (11 mV) and 4.517 to 4.585 V at ff_hot (13 mV). At ss_cold 1 of 100 and at ff_cold 2 of 100 trigger runs stopped the solver as the pair regenerated, and the hold stopped in 2 of 100 runs at tt and 3 of 100 at ss_cold, so make mc prints no range for those. The 30 samples of the sign-off run ran without a stop on the trigger at every corner. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row read 3.43 V at ss_hot as mean plus three sigma in the run before MCUT went to eight times.
 
 ## EOS_FLAG at power-up
 
