@@ -7,8 +7,8 @@
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
 
-xdet VDD DET TAP VSS detector
-xthy VDD DET TAP GATE VSS thyristor
+xdet VDD DET CUT VSS detector
+xthy VDD DET CUT GATE VSS thyristor
 xclamp VDD GATE VSS clamp
 xflag GATE VDDL EOS_FLAG VSS flag
 
@@ -16,7 +16,7 @@ xflag GATE VDDL EOS_FLAG VSS flag
 * DET runs short and over VDD metal, GATE spans the finger array
 xwdet_up VDD DET cparasitic c=2f
 xwdet_dn DET VSS cparasitic c=1f
-xwtap TAP VSS cparasitic c=1f
+xwcut CUT VSS cparasitic c=1f
 xwgate GATE VSS cparasitic c=40f
 
 .ends bilevel_clamp

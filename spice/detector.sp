@@ -1,6 +1,6 @@
 * detector
 
-.subckt detector VDD DET TAP VSS
+.subckt detector VDD DET CUT VSS
 
 * sense resistor, about 2.3 Mohm, drawn over an n-well tied to VDD
 * about 0.33 uA through it opens MP, and the well puts its capacitance on VDD
@@ -15,6 +15,11 @@ xp2 TAP TAP n1 n1 sg13_hv_pmos w=0.5u l=11u ng=1
 * mirror input at the foot of the string
 * a diode adds only tens of mV per decade of string current, which keeps the detector steep
 xmtail TAP TAP VSS VSS sg13_hv_nmos w=2u l=1u ng=1
+
+* cut device, six MTAIL units, drawn with MTAIL as one common-centroid mirror
+* MFB and MFBB in the thyristor return through it
+* the pair lets go once the mirrored string current falls, so the ratio sets the hold, 3.68 V at 8 times and 3.80 V at 6 times at ff_hot
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=12u l=1u ng=6
 
 * string well junctions to the substrate, 15 fF each
 * the kit's n-well junction for a 2.3 um x 13.4 um well at 1.5 to 3 V, which neither the MOS model nor the extraction carries

@@ -1,6 +1,6 @@
 * thyristor delay stage
 
-.subckt thyristor VDD DET TAP GATE VSS
+.subckt thyristor VDD DET CUT GATE VSS
 
 * pull-up, one 10 um finger
 * wider leaks more at ff_hot, where DET sits about 0.5 V below VDD at 3.6 V
@@ -17,10 +17,6 @@ xcg GATE VSS cap_cmim w=32u l=32u
 * feedback pull-down of DET, 1 um channel
 * stays off at the 0.5 V that supply edges couple onto GATE
 xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
-
-* cut device, six MTAIL units
-* the pair lets go once the mirrored string current falls, so the ratio sets the hold, 3.68 V at 8 times and 3.80 V at 6 times at ff_hot
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=12u l=1u ng=6
 
 * boost pull-up, four 10 um fingers
 * its gate rests exactly at VDD, so it adds no standby leakage

@@ -5,7 +5,7 @@ bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail 
 The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A supply edge below the trigger voltage, however fast, therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
 
 ```
-            DET, TAP                   GATE
+            DET, CUT                   GATE
  ┌──────────┐ ───────► ┌──────────────┐ ───────┬─────────► ┌───────┐
  │ detector │          │  thyristor   │        │           │ clamp │  VDD to VSS
  │ RDET,    │ ◄─────── │ MP RG MFB    │        │           └───────┘
