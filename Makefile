@@ -12,7 +12,7 @@ CONFIG ?= signoff/bilevel_clamp.toml
 
 LOGS := build/test
 
-.PHONY: sim test crossings mc clean layout lvs pex model datasheet
+.PHONY: sim test crossings mc clean layout layout_png lvs pex model datasheet
 
 sim:
 	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
@@ -22,6 +22,26 @@ test:
 	failed=0
 	rm -rf $(LOGS)
 	mkdir -p $(LOGS)
+
+	# draw and match every cell, then measure the kit rules on it
+	echo "test: make lvs (log in $(LOGS)/lvs.log)"
+	if $(MAKE) --no-print-directory lvs </dev/null > $(LOGS)/lvs.log 2>&1; then
+		grep -E '^(layout|lvs|pex_netlist):' $(LOGS)/lvs.log
+		echo "test: make lvs passed"
+		passed=$$((passed + 1))
+	else
+		tail -n 20 $(LOGS)/lvs.log
+		echo "test: make lvs failed"
+		failed=$$((failed + 1))
+	fi
+	echo "test: rule check on build/gds"
+	if tclsh scripts/rule_check.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds) </dev/null 2>&1 | tee $(LOGS)/rule_check.log; then
+		echo "test: rule check passed"
+		passed=$$((passed + 1))
+	else
+		echo "test: rule check failed"
+		failed=$$((failed + 1))
+	fi
 
 	# run each sign-off configuration
 	configs=$$(ls signoff/*.toml 2>/dev/null | grep -v '\.limits\.toml$$')
@@ -126,7 +146,52 @@ mc:
 	grep -E '^[a-z_]+ [a-z_]+ mismatch:' $$log || { echo "mc: no mismatch line found in $$log"; exit 1; }
 	grep -qE '^row .*(missed|not measured)' $$log && { echo "mc: rows missed, see $$log"; exit 1; } || echo "mc: no row missed"
 
-layout lvs pex model datasheet:
+CELLS ?= detector thyristor clamp flag
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# Draw each cell, add the resistor marker layers, and print its size
+layout:
+	@mkdir -p build/gds
+	for cell in $(CELLS); do
+		[ -f layout/$$cell.tcl ] || { echo "layout: layout/$$cell.tcl is missing"; exit 1; }
+		echo "layout: $$cell"
+		rm -f build/gds/$$cell.gds
+		magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl </dev/null > build/gds/$$cell.log 2>&1
+		status=$$?
+		if [ $$status -ne 0 ] || [ ! -s build/gds/$$cell.gds ]; then
+			tail -n 20 build/gds/$$cell.log
+			echo "layout: $$cell failed (exit $$status), see build/gds/$$cell.log"
+			exit 1
+		fi
+		$(PYTHON_EXE) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); box = layout.top_cell().dbbox(); print("layout: %s is %.2f um x %.2f um" % (layout.top_cell().name, box.width(), box.height()))' build/gds/$$cell.gds || exit 1
+	done
+
+# Plot each drawn cell into doc/layout
+layout_png: layout
+	@mkdir -p doc/layout
+	for cell in $(CELLS); do
+		$(PYTHON_EXE) scripts/render_layout.py build/gds/$$cell.gds doc/layout/$$cell.png || exit 1
+	done
+
+# Match each drawn cell against its schematic, and write its netlist with the resistor bodies
+lvs: layout
+	@for cell in $(CELLS); do
+		echo "lvs: $$cell"
+		own=$$(grep -c '^netlist = ' signoff/$$cell.toml)
+		signoff extract signoff/$$cell.toml $$cell $$([ $$own -gt 0 ] && echo -D netlist=) </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
+		[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: $$cell does not match its schematic"; exit 1; }
+		echo "lvs: $$cell matches spice/$$cell.sp"
+		if [ $$own -gt 0 ]; then
+			tclsh scripts/pex_netlist.tcl build/extracted/$$cell.spice build/pex/$$cell.spice || { echo "lvs: netlist of $$cell failed"; exit 1; }
+		fi
+	done
+
+# Run each cell's bench on the extracted and the schematic netlists at one corner
+pex: lvs
+	@tclsh scripts/pex.tcl --cells '$(CELLS)' --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
+
+model datasheet:
 	$(error make $@ is not built yet; it is listed in signoff/pending)
 
 clean:

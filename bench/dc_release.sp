@@ -24,7 +24,9 @@ crail vdd 0 100p
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -44,18 +46,13 @@ foreach name $names
   alterparam rsupply = $rsupply
   reset
   save v(vdd)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  save i(vsense)
   * cap the step at 50 ns, because the solver otherwise stops on the release after some phases
   tran 10n $end 0 0.05u
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)
-  let iclamp = 0 * v(vdd)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  let iclamp = i(vsense)
   set file = {$name}.dat
   wrdata $file vrail iclamp
   let run = run + 1

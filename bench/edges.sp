@@ -12,7 +12,14 @@ crail vdd 0 100p
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
+* an unfired copy of the clamp cell follows the rail
+* its junction charge and leakage are taken off the supply current, so that a fast edge reads only conduction
+eref ref_rail 0 vdd 0 1
+vref ref_rail ref_pin 0
+xref ref_pin 0 0 clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -33,21 +40,16 @@ foreach name $names
   alterparam top = $top
   reset
 
-  * save the rail, the flag and every clamp device
+  * save the rail, the flag and the supply current
   save v(vdd) v(flag) v(vddl)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  save i(vsense) i(vref)
   tran 0.2n 3.5u
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)
   let vflag = v(flag)
   let vcore = v(vddl)
-  let iclamp = 0 * v(vdd)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  let iclamp = i(vsense) - i(vref)
   set file = edges_{$name}.dat
   wrdata $file vrail iclamp vflag vcore
   let run = run + 1

@@ -15,26 +15,23 @@ vesd esd 0 pwl(0 0 2u 0 2.01u 1000 2.11u 1000 2.12u 0)
 resd esd vdd 1.5k
 
 * flag load
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
 .save v(vdd) v(flag) v(vddl)
 
 .control
-* save the drain current of every clamp device
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+* save the supply current
+save i(vsense)
 
 tran 1n 4u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense)
 let vflag = v(flag)
 let vcore = v(vddl)
 set wr_singlescale

@@ -20,10 +20,14 @@ ccore vddl 0 100p
 vcore_sup core_sup 0 {vddl}
 rcore_sup core_sup vddl_sup 10
 ccore_sup vddl_sup 0 100p
-xdut stiff 0 vddl flag_stiff bilevel_clamp
+* sense the supply current of the IP
+vsense stiff stiff_pin 0
+xdut stiff_pin 0 vddl flag_stiff bilevel_clamp
 xload_stiff flag_stiff_b flag_stiff vddl 0 sg13g2_inv_1
 cflag_stiff flag_stiff 0 20f
-xsup vdd 0 vddl_sup flag bilevel_clamp
+* sense the supply current of the IP
+vsense_sup vdd vdd_pin 0
+xsup vdd_pin 0 vddl_sup flag bilevel_clamp
 xload flag_b flag vddl_sup 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -34,27 +38,18 @@ set wr_vecnames
 * cap the step at 0.2 us and tie floating nodes through 100 Gohm
 option rshunt=1e11
 
-* save the rails and the drain current of every clamp device
+* save the rails and the supply currents
 save v(stiff) v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  save @n.xsup.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+save i(vsense) i(vsense_sup)
 
 tran 1u 3.32m 0 0.2u
 
 * write waveforms for figures.tcl
 let vrail = v(stiff)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense)
 wrdata hold.dat vrail iclamp
 let vrail = v(vdd)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xsup.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense_sup)
 wrdata hold_supply.dat vrail iclamp
 .endc
 

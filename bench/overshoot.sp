@@ -12,7 +12,14 @@ crail vdd 0 100p
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
+* an unfired copy of the clamp cell follows the rail
+* its junction charge and leakage are taken off the supply current, so that a fast edge reads only conduction
+eref ref_rail 0 vdd 0 1
+vref ref_rail ref_pin 0
+xref ref_pin 0 0 clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -22,18 +29,13 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* save the drain current of every clamp device
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+* save the supply current
+save i(vsense) i(vref)
 
 * reference run, 0 to 3.6 V in 1 us, for the unfired leakage
 tran 1n 3.5u
 let vrail = v(vdd)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense) - i(vref)
 wrdata overshoot_ref.dat vrail iclamp
 
 * overshoot run, 0 to 3.9 V in 10 ns
@@ -41,16 +43,11 @@ alterparam rise=10n
 alterparam top=3.9
 reset
 save v(vdd) v(xdut.gate)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+save i(vsense) i(vref)
 tran 1n 2.5u
 let vrail = v(vdd)
 let vgate = v(xdut.gate)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense) - i(vref)
 wrdata overshoot.dat vrail vgate iclamp
 .endc
 

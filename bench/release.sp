@@ -16,7 +16,9 @@ resd esd vdd 1.5k
 vcore core 0 {vddl * core}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -37,18 +39,13 @@ foreach name $names
   alterparam core = $core
   reset
   save v(vdd)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  save i(vsense)
   * cap the step at 0.5 ns, because the clamp's gate node otherwise stops the solver on the pulse edge in some samples
   tran 1n 2.2u 0 0.5n
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)
-  let iclamp = 0 * v(vdd)
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-  end
+  let iclamp = i(vsense)
   set file = release_{$name}.dat
   wrdata $file vrail iclamp
   let run = run + 1

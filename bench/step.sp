@@ -12,7 +12,9 @@ crail vdd 0 100p
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -23,15 +25,10 @@ set wr_vecnames
 * find the trigger on the slow ramp, stopping past 10 mA
 option reltol=1e-4 rshunt=1e11 abstol=1e-10 vntol=1e-5
 save v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
-stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
+save i(vsense)
+stop when i(vsense) > 16m
 tran 1u 5.5m 0 0.2u
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense)
 let vtrig = 0
 meas tran vtrig find v(vdd) when iclamp=10m rise=1
 
@@ -49,18 +46,13 @@ alterparam vset = $level
 alterparam ramp = 0
 reset
 save v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+save i(vsense)
 tran 0.1n 2.5u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
 let vset = 0 * v(vdd) + $level
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
+let iclamp = i(vsense)
 wrdata step.dat vrail iclamp vset
 .endc
 

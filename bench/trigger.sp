@@ -12,7 +12,9 @@ crail vdd 0 100p
 vcore core 0 {vddl}
 rcore core vddl 10
 ccore vddl 0 100p
-xdut vdd 0 vddl flag bilevel_clamp
+* sense the supply current of the IP
+vsense vdd vdd_pin 0
+xdut vdd_pin 0 vddl flag bilevel_clamp
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 
@@ -22,29 +24,20 @@ cflag flag 0 20f
 * cap the step at 0.2 us and tie floating nodes through 100 Gohm, because the solver otherwise stops on the regeneration of the pair
 option rshunt=1e11
 
-* save the drain current of every clamp device
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
-
-* save the detector string current at the top diode
-save @n.xdut.xdet.xp1.nsg13_hv_pmos[ids]
+* save the supply current
+save i(vsense)
 
 * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
-* one device at 1 mA puts the sum of the 16 well past 10 mA
-stop when @n.xdut.xclamp.xm1.nsg13_hv_nmos[ids] > 1m
+* 16 mA is well past the 10 mA that figures.tcl reads
+stop when i(vsense) > 16m
 tran 1u 5.5m 0 0.2u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)
-let iclamp = 0 * v(vdd)
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let iclamp = iclamp + @n.xdut.xclamp.xm{$k}.nsg13_hv_nmos[ids]
-end
-let istring = abs(@n.xdut.xdet.xp1.nsg13_hv_pmos[ids])
+let iclamp = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata trigger.dat vrail iclamp istring
+wrdata trigger.dat vrail iclamp
 .endc
 
 .end

@@ -77,6 +77,7 @@ set process tt
 set temp 27
 set vdd 3.3
 set only ""
+set extra {}
 foreach {option value} $argv {
     switch -- $option {
         --config {set config $value}
@@ -84,7 +85,10 @@ foreach {option value} $argv {
         --temp {set temp $value}
         --vdd {set vdd $value}
         --bench {set only $value}
-        default {fail "unknown option $option (use --corner, --temp, --vdd, --bench, --config)"}
+        --samples {lappend extra --samples $value}
+        --define {lappend extra -D $value}
+        --schematic {if {$value} {lappend extra --schematic}}
+        default {fail "unknown option $option (use --corner, --temp, --vdd, --bench, --config, --samples, --schematic, --define)"}
     }
 }
 if {[llength $argv] % 2} {
@@ -176,7 +180,7 @@ dict for {bench deck} $benches {
         puts $note
     }
     flush stdout
-    if {[catch {exec signoff sim $config $bench --corner $corner {*}$point >@ stdout 2>@ stderr} message options]} {
+    if {[catch {exec signoff sim $config $bench --corner $corner {*}$point {*}$extra >@ stdout 2>@ stderr} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
             puts "sim: bench $bench failed (exit [lindex $code 2])"

@@ -7,7 +7,7 @@
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
 
-xdet VDD DET CUT VSS detector
+xdet VDD DET CUT MID VSS detector
 xthy VDD DET CUT GATE VSS thyristor
 xclamp VDD GATE VSS clamp
 xflag GATE VDDL EOS_FLAG VSS flag
@@ -18,5 +18,11 @@ xwdet_up VDD DET cparasitic c=2f
 xwdet_dn DET VSS cparasitic c=1f
 xwcut CUT VSS cparasitic c=1f
 xwgate GATE VSS cparasitic c=40f
+
+* string well junctions to the substrate, about 15 fF each
+* the kit's n-well junction gives 15 to 16 fF for each drawn 13.9 um x 3.2 um string well (its guard ring included) at 1.8 to 2.7 V
+* neither the MOS model nor Magic's extraction carries it
+xwell_det DET VSS cparasitic c=15f
+xwell_mid MID VSS cparasitic c=15f
 
 .ends bilevel_clamp

@@ -65,7 +65,7 @@ Figures from the sign-off run of the spec group on the schematic, 2026-12-24, wi
 | live_hbm_peak | max 6.5 V (stretch) | 7.57 | 7.66 | 8 | 7.11 | 7.54 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners. Rows of this design that are still missed (the trigger's temperature term, the level path speed and live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners, except the hold over mismatch at ff_hot. Rows that are still missed (the level path speed, the live-rail pulses under 1 kV and the hold over mismatch) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
 
 ## Ports
 
@@ -78,20 +78,44 @@ The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside its device. The top subcircuit bilevel_clamp in spice/bilevel_clamp.sp wires the four blocks and carries the estimated wire loads.
+Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside its device. The top subcircuit bilevel_clamp in spice/bilevel_clamp.sp wires the four blocks and carries the estimated wire loads and the string wells' junctions to the substrate, which neither the MOS model nor the extraction holds.
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, about 2.3 Mohm), two sg13_hv PMOS diodes at about twice their ZTC current, MTAIL (sg13_hv NMOS diode), a 60 fF MIM capacitor on DET, estimated well junctions | sets a trigger that moves under 0.1 V from -40 to 125 C and mirrors the string current to the thyristor |
-| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MCUT, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
+| detector | spice/detector.sp | RDET (rhigh, about 2.3 Mohm), two sg13_hv PMOS diodes at about twice their ZTC current, MTAIL (sg13_hv NMOS diode) and MCUT (six MTAIL units), a 60 fF MIM capacitor on DET | sets a trigger that moves under 0.1 V from -40 to 125 C and mirrors the string current into CUT |
+| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
 
 In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
+## Layout
+
+Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. Every one passes with zero DRC errors and an LVS match.
+
+| cell | size | bench row |
+|---|---|---|
+| detector | 46.8 um x 33.0 um | string current at 3.3 V, at most 300 nA |
+| thyristor | 70.9 um x 33.2 um | GATE level of the latched pair, at least 2.0 V |
+| clamp | 39.4 um x 68.6 um | on resistance with wiring, at most 3 ohm |
+| flag | 11.1 um x 12.0 um | flag delay, at most 10 ns |
+
+```
+make layout            # draw every cell into build/gds and print its size
+make lvs               # match every cell and write its extracted netlist to build/pex
+make pex CORNER=ff TEMP=125   # run the benches on the extracted and the schematic netlists side by side
+make layout_png        # plot every cell into doc/layout
+tclsh scripts/rule_check.tcl build/gds/*.gds   # LU.b and the wide-metal spacing rules
+```
+
+The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node. The rows in the results table are judged on the schematic leaves. The whole-clamp benches run on the extracted leaves under `make pex`, and `make pex` at ff_hot is recorded in doc/design_notes.md. The top cell is not drawn yet.
+
+![detector](doc/layout/detector.png)
+![clamp](doc/layout/clamp.png)
+
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models), Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models and its Magic setup), Magic, a Python with the klayout module in $PYTHON_EXE, Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 Run the benches at one point:
 
@@ -109,7 +133,7 @@ Run the whole test, as CI does:
 make test
 ```
 
-This runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about 20 minutes on 8 cores.
+This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about 20 minutes on 8 cores.
 
 Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samples (MC_SAMPLES) of the trigger and the hold at every corner, the supply edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot, and prints the lowest and highest sample of each figure. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 
@@ -121,11 +145,11 @@ tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bi
 
 ## Benches
 
-Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, each rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the sum of the drain currents of the 16 clamp devices. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
+Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, each rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the IP's supply current, read through a sense source because extraction renumbers the devices. On the supply-edge benches (ramp_fast, ramp_slow, overshoot, edges) the current of an unfired copy of the clamp cell at the same rail voltage is taken off, so that its junction charge does not read as firing. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
 
 | bench | stimulus | figures |
 |---|---|---|
-| trigger | rail ramped at 1 V/ms from a 0.1 ohm source, stopped past the first 10 mA | vtrig_v, istring_33_na, istring_trig_na |
+| trigger | rail ramped at 1 V/ms from a 0.1 ohm source, stopped past the first 10 mA | vtrig_v |
 | trigger_temp | the trigger ramp at -40 C and at 125 C in one deck | vtrig_cold_v, vtrig_hot_v, dvtrig_v |
 | step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
 | hold | rail to 5.2 V, then down at 1 V/ms, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |

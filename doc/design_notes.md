@@ -20,6 +20,27 @@ The hold bench still stopped in 8 of 150 mismatch samples once it carried a mism
 
 The hold bench still stops in 1 to 4 of 30 mismatch samples at tt, ff_cold and ff_hot, at the firing or the release of the pair. Four settings were each run on the 30 samples of every corner: the trapezoidal rule, trtol=1, gmin=1e-10, and the present deck. Each ran the cases that had failed before and stopped in a similar share of other samples, so the stop follows the sample's operating point and no setting removed it. The rows hold_mismatch and hold_mismatch_high stand in signoff/pending with the figures of the corners where every sample ran. The five nominal hold runs did not stop in any sign-off or bench run of the present circuit.
 
+## Solver stops follow the flag's buffer
+
+The hold bench was run on its 30 fixed-seed samples at all five corners (150 runs, schematic, exploration decks made from the sign-off run's decks) with one change at a time. Every run that stopped did so as the pair fired or let go, and ngspice's debug output showed NaN node voltages in the rejected iterations.
+
+| change | runs stopped of 150 |
+|---|---|
+| present deck (sign-off run) | 5 |
+| no 100 Gohm shunt | 12 |
+| RDET and RBOOST as eight and four rhigh segments in series | 9 |
+| abstol 1e-12 | 8 |
+| first-order gear | 9 |
+| half latch on SHIFT (weak sg13_lv PMOS from BUF1) | 3 |
+| 2 fF of wire on SHIFT, BUF1 and BUF2 | 4 |
+| flag buffer drawn with sg13_hv devices | 3 |
+| kit antenna diodes on SHIFT | 8 of the first 43, stopped for time |
+| bench load inverters on EOS_FLAG removed | 5 |
+| flag buffer removed (SHIFT kept) | 0 |
+| flag removed | 0 |
+
+The stops need the three-stage buffer on SHIFT, even where the buffer does not switch during the event, and no setting or change of the buffer removed them. SHIFT is a node of a few uA and 13 fF, so a Newton step on GATE moves it by volts, and the buffer passes that on. The flag stays as designed, because the specification asks for an sg13_lv buffer on EOS_FLAG and the stops are a property of the solver. Moving MCUT into the detector reordered the netlist and made 1 of 30 trigger samples at tt stop (sign-off command `signoff sim signoff/bilevel_clamp.toml trigger --corner tt`), where none had before. The mismatch rows whose samples stop stay in signoff/pending with the figures of the samples that ran.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
@@ -87,7 +108,9 @@ Against the landed detector (3.72 V and 5.28 V) the trigger at the two resistor 
 
 `make mc` (30 fixed-seed samples at each corner, schematic) gives a trigger sigma of 9 to 12 mV. The mean less three sigma is lowest at ff_hot, 4.17 V. The overshoot at ff_hot over the same 30 samples peaks at 1.90 to 2.02 mA of clamp current, with GATE at most 0.49 V, so the lowest-trigger sample does not fire on the 3.9 V overshoot.
 
-`make mc` runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. With the two-device detector it was run on the trigger at every corner and on the hold at tt and ss_cold, and then stopped for time, so the edges, the live-rail pulses and the DC release have no 100-sample figure. The trigger's lowest and highest samples are 4.594 to 4.643 V at tt (sigma 9.9 mV), 4.660 to 4.716 V at ss_hot (11 mV) and 4.517 to 4.585 V at ff_hot (13 mV). At ss_cold 1 of 100 and at ff_cold 2 of 100 trigger runs stopped the solver as the pair regenerated, and the hold stopped in 2 of 100 runs at tt and 3 of 100 at ss_cold, so make mc prints no range for those. The 30 samples of the sign-off run ran without a stop on the trigger at every corner. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row read 3.43 V at ss_hot as mean plus three sigma in the run before MCUT went to eight times.
+`make mc` runs 100 samples on the trigger and the hold at every corner, the edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot. With the two-device detector it was run on the trigger at every corner and on the hold at tt and ss_cold, and then stopped for time, so the edges, the live-rail pulses and the DC release have no 100-sample figure. The trigger's lowest and highest samples are 4.594 to 4.643 V at tt (sigma 9.9 mV), 4.660 to 4.716 V at ss_hot (11 mV) and 4.517 to 4.585 V at ff_hot (13 mV). At ss_cold 1 of 100 and at ff_cold 2 of 100 trigger runs stopped the solver as the pair regenerated, and the hold stopped in 2 of 100 runs at tt and 3 of 100 at ss_cold, so make mc prints no range for those. The 30 samples of the sign-off run ran without a stop on the trigger at every corner.
+
+The remaining parts of `make mc` were then run with the same `signoff sim` command lines on the circuit with MCUT in the detector. The 1 ns edge at ff_hot peaks at 0.865 to 0.963 mA over 100 samples, settles within 0.012 to 0.016 nA of the unfired leakage, and lifts EOS_FLAG to at most 1.5e-5 of VDDL. At ff_cold the peak is 0.019 to 0.024 mA. The hold stopped the solver in 1 of 100 samples at ss_hot, 6 at ff_cold and 7 at ff_hot. In the 93 samples that ran at ff_hot, the hold lies between 3.66 and 3.95 V, with a mean of 3.79 V and a sigma of 55 mV, so the mean less three sigma is 3.63 V, under the 3.75 V bound. The run folders of ss_hot and ff_cold were emptied by the next bench before their samples were read. The live-rail pulses at ss_cold ran in 99 of 100 samples. The worst of the 250 to 800 V pulses leaves the rail at 5.23 to 5.45 V at 50 ns (listed as live_pulse_clamp), the 1 kV pulse at 3.97 to 4.65 V (mean plus three sigma 4.65 V), and the unpowered 1 kV pulse peaks at 7.65 to 7.95 V. The DC-overvoltage release at ff_hot ran in 97 of 100 samples, all eight phases fired, and the clamp current after return is at most 0.28 uA (0.25 to 0.28 uA at 3.6 V and through 50 ohm). The remaining stops were 1 of 100 on the release bench (on the clamp's PSP gate node at the pulse edge) and 3 of 100 on the DC release (node vdd), so over all parts of `make mc` 26 of 1,400 runs stopped the solver. The sign-off run carries 30 samples: the trigger's mean less three sigma is lowest at ff_hot and its mean plus three sigma highest at ss_cold, and the 1 kV live-rail row read 3.43 V at ss_hot as mean plus three sigma in the run before MCUT went to eight times.
 
 ## EOS_FLAG at power-up
 
@@ -150,3 +173,28 @@ These two-device detectors were run through the whole sign-off set on copies of 
 The unpowered HBM figure decides between them. With three devices the string turns off once MFB pulls DET down, and TAP holds its charge for the length of the pulse, so the pair stays full on (GATE 2.8 V, rail 3.0 V at 50 ns at ff_hot). Two devices still conduct with DET near 3.4 V, so the pair sits on its regulated branch with GATE at 2.4 to 2.6 V and the rail at 4.7 to 5.2 V. A longer RBOOST lets the share of the cut current that MFBB carries pull BOOST down and turn MBOOST on, which lowered that figure from 4.69 V to 4.16 V at ff_hot, but at 600 um the boost held the pair on after the pulse.
 
 The detector is attempt 4 with MCUT at six times MTAIL, which raises the hold at ff_hot to 3.80 V.
+
+## Leaf layouts
+
+Each leaf is drawn by a Magic Tcl script in layout/ from the kit's device generators, and `make layout` writes its GDS to build/gds and prints its size.
+
+| cell | size | how it is drawn |
+|---|---|---|
+| detector | 46.8 um x 33.0 um | RDET as 24 straight 30 um rhigh segments strapped in Metal1 over an n-well tied to VDD; the two string devices stacked in one column with a VDD dummy at each end, each in its own n-well; MTAIL and MCUT as one row of 2 um / 1 um units, D C C C T C C C D, in one p+ ring; CDET on Metal5 and TopMetal1 |
+| thyristor | 70.9 um x 33.2 um | RBOOST as 16 straight 25 um rhigh segments over a VDD n-well; MP and MBOOST in n-well rings; MFB and MFBB as one two-finger device sharing the CUT strip; RG and CG beside them |
+| clamp | 39.4 um x 68.6 um | 4 x 4 devices of ten 10 um fingers in one p+ ring with a tie row under every device row (farthest N+ 7.3 um from a tie); Metal1 and Metal2 stacked on every strip, 6.9 um Metal3 straps, VDD on Metal4 and Metal5, VSS on Metal5 |
+| flag | 11.1 um x 12.0 um | xmshift alone inside the thick-oxide marker, the sg13_lv devices 0.84 um outside it |
+
+MCUT moved from the thyristor into the detector, so that MTAIL and MCUT form one common-centroid array, and CUT became a detector port. The kit's cap_cmim generator refuses a side over 30 um, so the thyristor script raises its limit to draw CG at 32 um; the kit's DRC deck allows a MIM of up to 5625 um2 and passes it. The generator's vias on the 0.15 um wide xmload break M1.b, so flag.tcl draws them itself.
+
+Magic writes rhigh without nSD and EXTBlock and rppd without EXTBlock, and the two are on the same layers in its GDS. scripts/resistor_layers.py tells them apart by the generated cell's name and adds the layers, and each layout script runs it on its own GDS.
+
+Each cell has a configuration of its own with DRC, LVS, its extracted netlist and one row from a short bench with its neighbours as loads. All four pass signoff: the string current at 3.3 V (detector, 173.5 nA extracted against 173.7 nA on the schematic at tt), the GATE level that the latched pair reaches (thyristor, 2.93 to 3.53 V), the on resistance (clamp, 1.68 to 1.96 ohm with the wiring's resistance) and the flag delay (0.34 to 0.48 ns). The thyristor bench models the detector with a 720 um rhigh and a 1 uA string sink, because DET held by an ideal source keeps MFB from pulling it down, and then GATE reaches only 0.53 V at ss_cold.
+
+## Extracted netlists
+
+The string wells' junctions to the substrate are not in the detector's schematic any more, because signoff's LVS refuses a cell whose schematic holds an ideal capacitor. They sit at the top level in spice/bilevel_clamp.sp, on DET and on MID, which is a detector port for that reason alone. Each drawn string well is 13.9 um x 3.2 um with its guard ring, and the kit's n-well junction gives 15 to 16 fF for it at 1.8 to 2.7 V, so the 15 fF estimate stays. Both the schematic and the extracted runs carry them.
+
+Magic leaves each resistor body's capacitance on a floating node. scripts/pex_netlist.tcl moves every body capacitor to the two ends of its resistor, half to each, and `make lvs` writes the result to build/pex, which the detector, thyristor and whole-clamp configurations simulate. In the detector, 80.8 fF of the extracted 132 fF was on body nodes, and DET now carries 41 fF to VDD from them. In the thyristor it is 50.4 fF of 95.7 fF. The clamp extracts to 160 one-finger devices with 183 fF from GATE to VSS and 80 fF from GATE to VDD in its own wiring, against the 40 fF estimate for the wire from the thyristor.
+
+The benches read the clamp current from the IP's supply current through a sense source, because extraction renumbers the devices. On the supply edges (edges, ramp_fast, ramp_slow, overshoot), an unfired copy of the clamp cell follows the rail and its current is taken off, so its junction charge does not read as firing. The other blocks' junction charge still adds, which raised the edge peak at ff_hot from 0.92 to 1.06 mA on the schematic (`tclsh scripts/sim.tcl --corner ff --temp 125 --samples 0`), and the DC-release figures now hold the whole IP's leakage (3.97 uA at 3.6 V at ff_hot, against 0.27 uA of clamp current before). The trigger bench no longer prints the string current, which the detector's own bench prints on the extracted cell.
