@@ -14,8 +14,9 @@ LOGS := build/test
 
 .PHONY: sim test crossings mc clean layout layout_png lvs pex model datasheet
 
-sim:
-	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
+# Run the benches on the schematic leaves, or with EXTRACTED=1 on the drawn ones
+sim: $(if $(EXTRACTED),lvs)
+	@tclsh scripts/sim.tcl --config $(CONFIG) --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)') --schematic $(if $(EXTRACTED),0,1)
 
 test:
 	@passed=0
@@ -112,7 +113,7 @@ test:
 CROSSINGS ?= ff_wcs_hot ss_bcs_cold ff_hot_low ss_cold
 CROSSING_BENCHES ?= trigger trigger_temp hold hbm release dc_release ramp_fast ramp_slow overshoot edges step leak function
 
-crossings:
+crossings: lvs
 	@mkdir -p build
 	log=build/crossings.log
 	: > $$log
@@ -129,7 +130,7 @@ MC_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 MC_SAMPLES ?= 100
 
 # Run each bench at its corners, then print the lowest and highest sample of each figure
-mc:
+mc: lvs
 	@mkdir -p build
 	log=build/mc.log
 	: > $$log

@@ -25,14 +25,9 @@ proc figures_of {text} {
 }
 
 # Run sim.tcl on one netlist and keep what it printed
-# The whole clamp's configuration takes its drawn leaves from three variables.
+# Every configuration takes its drawn leaves by default, so only the schematic run needs an option.
 proc run_sim {arguments schematic} {
-    set drawn {}
-    if {!$schematic && [lsearch $arguments signoff/bilevel_clamp.toml] >= 0} {
-        set drawn [list --define "layout=build/gds/{cell}.gds" \
-            --define detector_netlist=build/pex/detector.spice --define thyristor_netlist=build/pex/thyristor.spice]
-    }
-    set command [list tclsh scripts/sim.tcl {*}$arguments {*}$drawn --samples 0 --schematic $schematic]
+    set command [list tclsh scripts/sim.tcl {*}$arguments --samples 0 --schematic $schematic]
     if {[catch {exec {*}$command 2>@1} output]} {
         lappend ::failures [join $command { }]
     }
