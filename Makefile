@@ -187,6 +187,11 @@ lvs: layout
 			tclsh scripts/pex_netlist.tcl build/extracted/$$cell.spice build/pex/$$cell.spice || { echo "lvs: netlist of $$cell failed"; exit 1; }
 		fi
 	done
+	# Extract the clamp again with capacitance only, and merge its fingers for the whole clamp's benches
+	echo "lvs: clamp with capacitance only"
+	signoff extract signoff/bilevel_clamp.toml clamp -D clamp_netlist= </dev/null 2>&1 | tee build/gds/clamp.c.lvs.log
+	[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: clamp does not match its schematic"; exit 1; }
+	tclsh scripts/pex_netlist.tcl build/extracted/clamp.spice build/pex/clamp.spice || { echo "lvs: netlist of clamp failed"; exit 1; }
 
 # Run each cell's bench on the extracted and the schematic netlists at one corner
 pex: lvs

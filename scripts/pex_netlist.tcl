@@ -9,6 +9,15 @@ proc fail {message} {
     exit 1
 }
 
+# Read a number with an optional SPICE scale letter
+proc parameter_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
+        return [expr {$number * ($unit eq "" ? 1.0 : [dict get $scale $unit])}]
+    }
+    fail "cannot read the value $text"
+}
+
 if {[llength $argv] != 2} {
     fail "usage: tclsh scripts/pex_netlist.tcl EXTRACTED.spice OUT.spice"
 }
@@ -40,7 +49,7 @@ foreach line $lines {
         lappend resistors [lrange $words 1 2]
     }
     if {[string match c* $first] && [llength $words] == 4} {
-        lappend capacitors [lrange $words 1 3]
+        lappend capacitors [list {*}[lrange $words 1 2] [parameter_value [lindex $words 3]]]
         continue
     }
     lappend kept $line
@@ -83,6 +92,7 @@ foreach pair $resistors index [lsearch -all $resistors *] {
 
 # Find each chain's two ends and the chain of each node
 set ends {}
+set owners {}
 set chain_of {}
 foreach pair $resistors index [lsearch -all $resistors *] {
     set chain [root $index]
@@ -167,6 +177,67 @@ foreach cap $written {
 }
 set written [lmap {key value} $merged {list {*}$key $value}]
 
+# Merge parallel fingers into devices of at most ten
+# Magic writes every finger as a device of its own, and 160 of them in the clamp make a millisecond
+# ramp five times slower. A merged device keeps each finger's area and perimeter as the mean of its
+# group, and the kit's mismatch scales with the square root of m, so nothing but the run time changes.
+set groups {}
+set order {}
+set others {}
+foreach line $kept {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $words 0]] || ![regexp {^sg13_(hv|lv)_(n|p)mos$} [lindex $words 5]]} {
+        lappend others $line
+        continue
+    }
+    lassign [lrange $words 1 5] drain gate source bulk model
+    set geometry {}
+    set fixed {}
+    foreach word [lrange $words 6 end] {
+        lassign [split $word =] name value
+        if {$name in {ad as pd ps}} {
+            dict set geometry $name [parameter_value $value]
+        } else {
+            lappend fixed $word
+        }
+    }
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        lassign [list [dict get $geometry as] [dict get $geometry ad] [dict get $geometry ps] [dict get $geometry pd]] ad as pd ps
+        set geometry [dict create ad $ad as $as pd $pd ps $ps]
+    }
+    set key [list $drain $gate $source $bulk $model {*}$fixed]
+    if {![dict exists $groups $key]} {
+        lappend order $key
+    }
+    dict lappend groups $key $geometry
+}
+set merged_lines {}
+set fingers 0
+foreach key $order {
+    set members [dict get $groups $key]
+    incr fingers [llength $members]
+    for {set first 0} {$first < [llength $members]} {incr first 10} {
+        set chunk [lrange $members $first [expr {$first + 9}]]
+        set count [llength $chunk]
+        set line "Xm[llength $merged_lines] [join [lrange $key 0 4]]"
+        foreach name {ad as pd ps} {
+            set sum 0.0
+            foreach geometry $chunk {
+                set sum [expr {$sum + [dict get $geometry $name]}]
+            }
+            append line [format " %s=%.6g" $name [expr {$sum / $count}]]
+        }
+        append line " [join [lrange $key 5 end]] m=$count"
+        lappend merged_lines $line
+    }
+}
+set end [lsearch -regexp $others {^\.(ends|ENDS)}]
+if {$end < 0} {
+    fail "$source holds no .ends line"
+}
+set kept [linsert $others $end {*}$merged_lines]
+
 # Write the netlist
 file mkdir [file dirname $target]
 set out [open $target w]
@@ -182,5 +253,6 @@ foreach line $kept {
     puts $out $line
 }
 close $out
+puts [format "pex_netlist: %s: %d fingers merged into %d devices" $target $fingers [llength $merged_lines]]
 puts [format "pex_netlist: %s: %d body nodes on %d resistors, %.1f fF of %.1f fF moved to the resistor ends, of which %.1f fF lands on one net and drops out" \
     $target [dict size $floating] [dict size $ends] [expr {$moved * 1e15}] [expr {$total * 1e15}] [expr {$dropped * 1e15}]]
