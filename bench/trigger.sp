@@ -21,8 +21,9 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* cap the step at 0.2 us and tie floating nodes through 100 Gohm, because the solver otherwise stops on the regeneration of the pair
-option rshunt=1e11
+* cap the step at 0.2 us, tie floating nodes through 100 Gohm and tighten reltol, because the solver otherwise stops on the regeneration of the pair
+* reltol=1e-3 stopped one mismatch sample in 150 on the drawn leaves
+option rshunt=1e11 reltol=1e-4
 
 * save the supply current
 save i(vsense)

@@ -22,8 +22,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tie floating nodes through 100 Gohm, as in the trigger bench
-option rshunt=1e11
+* tie floating nodes through 100 Gohm and tighten reltol, as in the trigger bench
+option rshunt=1e11 reltol=1e-4
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

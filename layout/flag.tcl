@@ -58,9 +58,9 @@ foreach x $columns nmos_w {0.74 0.74 1.48} pmos_w {1.12 1.12 2.24} {
 }
 
 # place the bootstrap capacitor above the load
-set cap_x 2.4
-set cap_y 8.1
-device cap_cmim {w 3 l 3} $cap_x $cap_y
+set cap_x 2.9
+set cap_y 8.6
+device cap_cmim {w 4 l 4} $cap_x $cap_y
 
 # merge the buffer wells, all on VDDL
 puts "flag: wiring"

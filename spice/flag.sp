@@ -9,9 +9,10 @@ xmshift SHIFT GATE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * a few uA, so GATE must pass the NMOS threshold before SHIFT falls
 xmload SHIFT VSS VDDL VDDL sg13_lv_pmos w=0.15u l=2u ng=1
 
-* power-up bootstrap, about 13 fF
+* power-up bootstrap, about 24 fF
 * lifts SHIFT with VDDL, because the weak load alone left EOS_FLAG at 0.34 V during a 10 ns power-up
-xcboot VDDL SHIFT cap_cmim w=3u l=3u
+* 13 fF left 0.118 V at ss_cold once the drawn buffer's coupling to VDDL was extracted
+xcboot VDDL SHIFT cap_cmim w=4u l=4u
 
 * buffer
 xn1 BUF1 SHIFT VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1

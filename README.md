@@ -17,7 +17,7 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 
 ## Results
 
-Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch row gives the mean less and plus three sigma of 30 fixed-seed samples. Binding rows come from extracted transistors once the layout exists. Until then every figure below is from the schematic, with estimated wire loads and the kit's junction areas. The real-number model is not built yet, so its row is empty.
+Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The top cell is not drawn yet, and the real-number model is not built yet, so its row is empty.
 
 <!-- results begin: written by scripts/results.tcl -->
 Figures from the sign-off run of the spec group on the schematic, 2026-12-24, with the present circuit and the hold bench before its stiff clamp moved to a 0.1 ohm source, on the schematic netlists.
@@ -98,7 +98,7 @@ Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device 
 | detector | 46.8 um x 33.0 um | string current at 3.3 V, at most 300 nA |
 | thyristor | 70.9 um x 33.2 um | GATE level of the latched pair, at least 2.0 V |
 | clamp | 39.4 um x 68.6 um | on resistance with wiring, at most 3 ohm |
-| flag | 11.1 um x 12.0 um | flag delay, at most 10 ns |
+| flag | 11.1 um x 13.0 um | flag delay, at most 10 ns |
 
 ```
 make layout            # draw every cell into build/gds and print its size
@@ -108,7 +108,7 @@ make layout_png        # plot every cell into doc/layout
 tclsh scripts/rule_check.tcl build/gds/*.gds   # LU.b and the wide-metal spacing rules
 ```
 
-The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node. The rows in the results table are judged on the schematic leaves. The whole-clamp benches run on the extracted leaves under `make pex`, and `make pex` at ff_hot is recorded in doc/design_notes.md. The top cell is not drawn yet.
+The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node, and with parallel fingers merged into devices of ten, which keeps each finger's geometry and runs the clamp's 160 fingers five times faster. `make lvs` writes them, and every whole-clamp bench and every row in the results table runs on them. `make pex` runs the same benches on the schematic leaves beside them, and its run at ff_hot is recorded in doc/design_notes.md. The top cell is not drawn yet.
 
 ![detector](doc/layout/detector.png)
 ![clamp](doc/layout/clamp.png)
@@ -123,7 +123,10 @@ Run the benches at one point:
 make sim CORNER=tt TEMP=27
 make sim CORNER=ss TEMP=-40 VDD=3.0
 make sim BENCH=hbm CORNER=ff TEMP=125 VDD=3.6
+make sim BENCH=hbm CORNER=ff TEMP=125 EXTRACTED=1
 ```
+
+`make sim` runs the hand-written schematic leaves. With EXTRACTED=1 it draws and extracts the leaves first and runs the same benches on them, as the sign-off does.
 
 CORNER is the process (tt, ss or ff). TEMP and VDD pick the nearest locked corner and override its temperature and supply. Benches that set their own rail levels (the ramps, the overshoot, HBM, release, trigger and hold) ignore VDD.
 
@@ -167,4 +170,4 @@ The quiet benches (ramp_fast, ramp_slow, overshoot, edges) first run a 1 us ramp
 
 ## Not built yet
 
-The real-number SystemVerilog model and its fit, the Magic layout, LVS, extraction, the rule-measuring script, the datasheet, the model and layout faults, and the make targets layout, lvs, pex, model and datasheet are not built yet. Each stands in signoff/pending with its reason.
+The top cell's layout and its own configuration, the real-number SystemVerilog model and its fit, the datasheet, the circuit fault that moves a figure of the model, and the make targets model and datasheet are not built yet. Each stands in signoff/pending with its reason.

@@ -183,7 +183,7 @@ Each leaf is drawn by a Magic Tcl script in layout/ from the kit's device genera
 | detector | 46.8 um x 33.0 um | RDET as 24 straight 30 um rhigh segments strapped in Metal1 over an n-well tied to VDD; the two string devices stacked in one column with a VDD dummy at each end, each in its own n-well; MTAIL and MCUT as one row of 2 um / 1 um units, D C C C T C C C D, in one p+ ring; CDET on Metal5 and TopMetal1 |
 | thyristor | 70.9 um x 33.2 um | RBOOST as 16 straight 25 um rhigh segments over a VDD n-well; MP and MBOOST in n-well rings; MFB and MFBB as one two-finger device sharing the CUT strip; RG and CG beside them |
 | clamp | 39.4 um x 68.6 um | 4 x 4 devices of ten 10 um fingers in one p+ ring with a tie row under every device row (farthest N+ 7.3 um from a tie); Metal1 and Metal2 stacked on every strip, 6.9 um Metal3 straps, VDD on Metal4 and Metal5, VSS on Metal5 |
-| flag | 11.1 um x 12.0 um | xmshift alone inside the thick-oxide marker, the sg13_lv devices 0.84 um outside it |
+| flag | 11.1 um x 13.0 um | xmshift alone inside the thick-oxide marker, the sg13_lv devices 0.84 um outside it, the bootstrap MIM above them |
 
 MCUT moved from the thyristor into the detector, so that MTAIL and MCUT form one common-centroid array, and CUT became a detector port. The kit's cap_cmim generator refuses a side over 30 um, so the thyristor script raises its limit to draw CG at 32 um; the kit's DRC deck allows a MIM of up to 5625 um2 and passes it. The generator's vias on the 0.15 um wide xmload break M1.b, so flag.tcl draws them itself.
 
@@ -198,3 +198,32 @@ The string wells' junctions to the substrate are not in the detector's schematic
 Magic leaves each resistor body's capacitance on a floating node. scripts/pex_netlist.tcl moves every body capacitor to the two ends of its resistor, half to each, and `make lvs` writes the result to build/pex, which the detector, thyristor and whole-clamp configurations simulate. In the detector, 80.8 fF of the extracted 132 fF was on body nodes, and DET now carries 41 fF to VDD from them. In the thyristor it is 50.4 fF of 95.7 fF. The clamp extracts to 160 one-finger devices with 183 fF from GATE to VSS and 80 fF from GATE to VDD in its own wiring, against the 40 fF estimate for the wire from the thyristor.
 
 The benches read the clamp current from the IP's supply current through a sense source, because extraction renumbers the devices. On the supply edges (edges, ramp_fast, ramp_slow, overshoot), an unfired copy of the clamp cell follows the rail and its current is taken off, so its junction charge does not read as firing. The other blocks' junction charge still adds, which raised the edge peak at ff_hot from 0.92 to 1.06 mA on the schematic (`tclsh scripts/sim.tcl --corner ff --temp 125 --samples 0`), and the DC-release figures now hold the whole IP's leakage (3.97 uA at 3.6 V at ff_hot, against 0.27 uA of clamp current before). The trigger bench no longer prints the string current, which the detector's own bench prints on the extracted cell.
+
+## Rows on the drawn leaves
+
+signoff/bilevel_clamp.toml now judges every row on the four drawn leaves: Magic's extraction with capacitance only, with the resistor bodies moved to their ends and parallel fingers merged (build/pex, written by `make lvs`). The first whole run took 146 s for one trigger ramp at tt where the schematic took 22 s, because Magic writes each of the clamp's 160 fingers as a device of its own. scripts/pex_netlist.tcl now merges fingers with the same nets and sizes into devices of at most ten, with each finger's area and perimeter kept as the mean of its group. The kit scales the mismatch of a device with the square root of m, so the merged clamp has the same spread as 160 separate fingers. The same ramp then took 20 s and read 4.6179 V against 4.6175 V unmerged (`signoff sim signoff/bilevel_clamp.toml trigger --corner tt --samples 0`, drawn leaves). The clamp's metal resistance is left out of this netlist and is signed on the clamp's own row ron in signoff/clamp.toml.
+
+The whole sign-off run on the drawn leaves (`signoff run signoff/bilevel_clamp.toml`, 40 minutes on 8 cores) moved these rows from the last schematic run in the README:
+
+| row | schematic | drawn leaves |
+|---|---|---|
+| trigger | 4.49 to 4.71 V | 4.48 to 4.70 V |
+| hbm_clamp | 4.22 to 4.62 V | 4.30 to 4.61 V |
+| hbm_peak (stretch) | 6.97 to 8.23 V | 7.33 to 8.31 V |
+| hold | 3.80 to 4.24 V | 3.79 to 4.24 V |
+| level_speed | 165 to 335 ns | 200 to 406 ns |
+| live_hbm_clamp | 4.11 to 4.46 V | 4.28 to 4.59 V |
+| live_hbm_clamp_mismatch, mean plus 3 sigma | 4.43 to 4.79 V | 4.53 to 4.86 V |
+| live_pulse_clamp | 5.22 to 5.45 V | 5.23 to 5.74 V |
+| edge_peak at ff_hot | 1.06 mA | 1.11 mA |
+| flag_delay (stretch) | 2.82 to 4.83 ns | 2.19 to 2.72 ns, 2.41 to 3.03 ns with the larger bootstrap MIM below |
+
+The drawn detector and thyristor add wiring and resistor-body capacitance to DET, TAP and GATE, so the pair fires later on a step and the live-rail pulses under 1 kV stand longer above 5.0 V. Both rows were already missed and stay in signoff/pending with the new figures. Every other locked row is met at the five corners except two, which were mended:
+
+- EOS_FLAG rose to 0.118 V during the 10 ns power-up at ss_cold, above the 10% of VDDL that the function bench allows. The drawn buffer couples its inner nodes to VDDL by about 1 fF each, which the 13 fF bootstrap MIM no longer outweighs. A 4 um x 4 um MIM (about 24 fF) brought the glitch to 0.086 V at ss_cold, and a 5 um MIM only to 0.086 V as well, so the 4 um one was kept. The function bench then passed at all five corners with flag delays of 2.41 to 3.03 ns (`signoff sim signoff/bilevel_clamp.toml function --corner C --samples 0`, drawn leaves).
+- One trigger sample in 150 (ss_hot, seed 2) stopped the solver at 4.68 V as the pair regenerated. reltol=1e-4 in the trigger and trigger_temp decks let it run to 4.682 V, for 10% more run time. Halving the step cap or raising itl4 also let it run. The hold bench stopped 5 of 150 samples on the drawn leaves (4 at ff_cold, 1 at ff_hot), and reltol=1e-4 still stopped one of them, so the hold mismatch rows stay pending.
+
+The planted fault mfb_bypasses_cut patched MFB's source in spice/thyristor.sp. With the thyristor drawn, that patched schematic no longer matches the extraction, and signoff voided the release runs instead of failing the row. The fault now ties the thyristor's CUT pin to VSS in the top subcircuit, which bypasses the cut device in the same way, and the release row read 195 mA at tt under it (`signoff sim signoff/bilevel_clamp.toml release --corner tt --samples 0` on a patched copy).
+
+signoff's table marks every row "on the schematic". Its runs name sg13g2_inv_1, the kit cell that loads EOS_FLAG in every bench, as the one cell simulated from its schematic, and the four leaves in those runs are the drawn ones.
+
