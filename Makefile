@@ -197,7 +197,33 @@ lvs: layout
 pex: lvs
 	@tclsh scripts/pex.tcl --cells '$(CELLS)' --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
 
-model datasheet:
+# Fit the model at one corner and run it beside the transistors
+model: lvs
+	@case '$(CORNER)' in
+		tt) corner=tt ;;
+		ss|ff) if [ '$(TEMP)' -le 27 ] 2>/dev/null; then corner=$(CORNER)_cold; else corner=$(CORNER)_hot; fi ;;
+		*) echo "model: unknown CORNER '$(CORNER)', use tt, ss or ff"; exit 1 ;;
+	esac
+	mkdir -p build
+	log=build/model_$$corner.log
+	echo "model: block benches, fit and model at $$corner (log in $$log)"
+	signoff sim $(CONFIG) model --corner $$corner --samples 0 </dev/null > $$log 2>&1
+	status=$$?
+	line=$$(grep -E "^model $$corner: " $$log | head -n 1)
+	if [ -z "$$line" ]; then
+		tail -n 20 $$log
+		echo "model: no figures at $$corner (exit $$status)"
+		exit 1
+	fi
+	printf '%s\n' "$${line#*: }" | tr ',' '\n' | sed 's/^ *//; s/=/ = /' > build/model_$$corner.txt
+	echo "model: fitted parameters at $$corner"
+	grep -vE '^(transistor|model)_|^trigger_err' build/model_$$corner.txt | sed 's/^/  /'
+	echo "model: model against transistors at $$corner"
+	grep -E '^(transistor|model)_|^trigger_err' build/model_$$corner.txt | sed 's/^/  /'
+	grep -E '^row ' $$log
+	! grep -qE '^row .*(missed|not measured)' $$log
+
+datasheet:
 	$(error make $@ is not built yet; it is listed in signoff/pending)
 
 clean:
