@@ -116,6 +116,101 @@ refuse delay_no_input {delay $times {0 0 0 0 0 0 0 0 0 0} 1.0 $flag 0.5 rise} {i
 refuse delay_no_output {delay $times $gate 1.0 {0 0 0 0 0 0 0 0 0 0} 0.5 rise} {output never}
 refuse delay_output_first {delay $times {0 0 0 0 0 0 0 2 2 2} 1.0 $flag 0.5 rise} {output never}
 
+# The fit script on block tables with a known answer
+puts "test: model_fit.tcl on known tables"
+set fit [file join $root scripts model_fit.tcl]
+set folder [file join $scratch known]
+file mkdir $folder
+
+proc write_table {name header rows} {
+    set channel [open [file join $::scratch known $name.dat] w]
+    puts $channel $header
+    foreach row $rows {puts $channel $row}
+    close $channel
+}
+
+# Detector: VSG is a fifth of the rail through 2 Mohm, so DET = 0.8 V per 1e-7 A
+set rows {}
+for {set k 0} {$k <= 550} {incr k} {
+    set v [expr {$k * 0.01}]
+    lappend rows [list $v [expr {0.2 * $v}] [expr {0.2 * $v / 2e6}] [expr {0.8 * $v}]]
+}
+write_table detector_sweep "v-sweep vsg istring vdet" $rows
+
+# Thyristor fire: 2 Mohm up to a knee at 0.5 uA and 1.0 V, 10 mA passed ten samples later
+set rows {}
+for {set k 0} {$k <= 600} {incr k} {
+    set i [expr {1e-7 + $k * 1e-9}]
+    set vsg [expr {$k <= 400 ? 2e6 * $i : 1.0 + 40e6 * ($i - 5e-7)}]
+    lappend rows [list [expr {$k * 1e-6}] $vsg $i [expr {$k < 410 ? 0.0 : 0.02}]]
+}
+write_table thyristor_fire "time vsg istr iclamp" $rows
+
+# Thyristor hold: 1 A down to nothing as the string current falls from 0.2 to 0.1 uA, VSG 1.2 V plus 0.5 V per A
+set rows {}
+for {set k 0} {$k <= 300} {incr k} {
+    set i [expr {3e-7 - $k * 1e-9}]
+    set clamp_current [expr {min(1.0, max(0.0, ($i - 1e-7) / 1e-7))}]
+    lappend rows [list [expr {$k * 1e-6}] [expr {1.2 + 0.5 * $clamp_current}] $i $clamp_current]
+}
+write_table thyristor_hold "time vsg istr iclamp" $rows
+
+# Clamp with GATE at the rail: 2 ohm above 1 V
+set rows {}
+for {set k 0} {$k <= 600} {incr k} {
+    set v [expr {$k * 0.01}]
+    lappend rows [list $v [expr {max(0.0, ($v - 1.0) / 2.0)}]]
+}
+write_table clamp_on "v-sweep iclamp" $rows
+
+# Flag: GATE up 1 to 2 ns and down 22 to 23 ns, EOS_FLAG up 3 to 3.2 ns and down 28 to 28.2 ns
+set rows {}
+for {set k 0} {$k <= 500} {incr k} {
+    set time [expr {$k * 1e-10}]
+    set ns [expr {$k * 0.1}]
+    set gate [expr {3.3 * min(1.0, max(0.0, min($ns - 1.0, 23.0 - $ns)))}]
+    set flag [expr {1.2 * min(1.0, max(0.0, min(($ns - 3.0) / 0.2, (28.2 - $ns) / 0.2)))}]
+    lappend rows [list $time $gate $flag 1.2]
+}
+write_table flag_delay "time vgate vflag vcore" $rows
+
+# Leakage: 0.1, 0.2 and 1 uA at 3.3 V, one e-fold in 0.5, 0.4 and 0.3 V
+foreach {end amps efold} {cold 1e-7 0.5 room 2e-7 0.4 hot 1e-6 0.3} {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set v [expr {2.8 + $k * 0.01}]
+        lappend rows [list $v [expr {$amps * exp(($v - 3.3) / $efold)}]]
+    }
+    write_table leak_$end "v-sweep irail" $rows
+}
+
+if {[catch {exec tclsh $fit $folder 27 [file join $folder fit.svh] 2>@1} printed]} {
+    report fit_known "error: $printed"
+} else {
+    set got [dict create]
+    foreach line [split [string trim $printed] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {dict set got $name $value}
+    }
+    foreach {name wanted} {
+        istring_fire_na 509.5 sense_mohm 2.0 vsg_fire_v 1.0 fit_trigger_v 5.0
+        istring_hold_na 101.0 vsg_hold_v 1.205 fit_hold_v 2.013 on_ohm 1.3 full_v 1.0 full_ohm 2.0
+        leak_cold_ua 0.1 leak_room_ua 0.2 leak_hot_ua 1.0 efold_cold_mv 500 efold_room_mv 400 efold_hot_mv 300
+        flag_rise_ns 1.79697 flag_fall_ns 5.40303
+    } {
+        if {![dict exists $got $name]} {
+            report fit_known_$name "not printed"
+        } elseif {abs([dict get $got $name] - $wanted) > 1e-4 * abs($wanted)} {
+            report fit_known_$name "[dict get $got $name], wanted $wanted"
+        } else {
+            report fit_known_$name ""
+        }
+    }
+    set channel [open [file join $folder fit.svh]]
+    set header [read $channel]
+    close $channel
+    report fit_known_svh [expr {[regexp {localparam real FIT_TRIGGER_V = 5;} $header] ? "" : "no FIT_TRIGGER_V = 5 in fit.svh"}]
+}
+
 # The fit script on a missing and a garbled table
 puts "test: model_fit.tcl"
 set fit [file join $root scripts model_fit.tcl]
