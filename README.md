@@ -17,7 +17,7 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 
 ## Results
 
-Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The top cell is not drawn yet, and the real-number model is not built yet, so its row is empty.
+Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The top cell is not drawn yet. The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
 Figures from the sign-off run of the spec group on the schematic, 2026-12-24, with the present circuit and the hold bench before its stiff clamp moved to a 0.1 ohm source, on the schematic netlists.
@@ -89,6 +89,24 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
+## Model
+
+model/bilevel_clamp.sv is a real-number SystemVerilog model of the clamp for chip power-up and EOS simulations. It fires when the rail reaches the trigger voltage and then conducts (V - Vhold)/Ron, up to the current of the clamp with its gate at the rail. It lets go below the hold voltage, and otherwise draws a leakage that follows the rail and the temperature. EOS_FLAG follows the pair after the flag's own rise and fall delays. scripts/model_fit.tcl writes every parameter into bilevel_clamp_fit.svh from the block benches in bench/model/ at the same corner, and the module has no defaults.
+
+| port | type | direction | description |
+|---|---|---|---|
+| VDD | real | input | rail voltage, V |
+| VSS | real | input | ground voltage, V |
+| VDDL | real | input | core supply, V; EOS_FLAG stays low while it is at or below VSS |
+| I_VDD | real | output | current drawn from VDD, A |
+| EOS_FLAG | logic | output | high while the pair conducts |
+
+```
+make model CORNER=ss TEMP=-40
+```
+
+This runs the block benches, the fit, the model testbench in Icarus (iverilog -g2012) and the whole-circuit trigger ramp at one corner, and prints the fitted parameters beside the transistors' figures. The testbench reads the trigger and the hold at 10 mA on 1 V/ms ramps and drives a 1 kV HBM current into 100 pF. It fails if EOS_FLAG does not rise and fall, or if any output is unknown. The model's trigger lies within 24 mV of the drawn leaves' at every corner (`signoff sim signoff/bilevel_clamp.toml model --corner C --samples 0`).
+
 ## Layout
 
 Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. Every one passes with zero DRC errors and an LVS match.
@@ -115,7 +133,7 @@ The netlists in build/pex are Magic's extraction with each resistor body's capac
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models and its Magic setup), Magic, a Python with the klayout module in $PYTHON_EXE, Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+You need ngspice 45, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models and its Magic setup), Magic, a Python with the klayout module in $PYTHON_EXE, Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 Run the benches at one point:
 
@@ -170,4 +188,4 @@ The quiet benches (ramp_fast, ramp_slow, overshoot, edges) first run a 1 us ramp
 
 ## Not built yet
 
-The top cell's layout and its own configuration, the real-number SystemVerilog model and its fit, the datasheet, the circuit fault that moves a figure of the model, and the make targets model and datasheet are not built yet. Each stands in signoff/pending with its reason.
+The top cell's layout and its own configuration, the datasheet and the make target datasheet are not built yet. Each stands in signoff/pending with its reason.

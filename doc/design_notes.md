@@ -227,3 +227,9 @@ The planted fault mfb_bypasses_cut patched MFB's source in spice/thyristor.sp. W
 
 signoff's table marks every row "on the schematic". Its runs name sg13g2_inv_1, the kit cell that loads EOS_FLAG in every bench, as the one cell simulated from its schematic, and the four leaves in those runs are the drawn ones.
 
+## Real-number model
+
+The model composes the blocks. The detector sweep (rail 0 to 5.5 V, its thyristor load held off) gives MP's source-gate voltage and the string current against the rail. The thyristor benches feed DET through a 720 um rhigh and ramp a string current into an MTAIL to MCUT mirror, with the clamp and the flag as loads. The fire bench ramps at 0.25 nA/us, which moves DET as a 1 V/ms rail ramp does. At 10 mA of clamp current the pair has already run away, and at tt its source-gate voltage there (1.366 V) would put the trigger at 5.18 V. The fit therefore takes the source-gate voltage where DET's impedance has risen fourfold (1.056 V at tt). The string current at firing would give 4.595 V, because the drawn sense resistor differs from the bench's. The hold is the detector's DET at the let-go current plus the source-gate voltage at let-go, both read at 10 mA as the hold bench reads it.
+
+`signoff sim signoff/bilevel_clamp.toml model --corner C --samples 0` on the drawn leaves printed a model trigger less the transistors' of 1.18, -0.27, 13.82, -3.17 and 23.91 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The model's hold was 4.011, 4.233, 4.040, 3.904 and 3.766 V, against 4.022, 4.238, 4.051, 3.920 and 3.792 V from the hold bench on the same leaves, so the model reads the hold 6 to 25 mV low. At the cold corners the held pair drops from about 1 A within 0.4 us, so the on-branch slope there rests on 5 to 7 samples. With the thyristor's DET input wired to MID (tests/faults/thyristor_det_on_mid.patch), the whole circuit fired at 2.60 V at tt against the model's 4.62 V.
+
