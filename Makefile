@@ -27,7 +27,7 @@ test:
 	# draw and match every cell, then measure the kit rules on it
 	echo "test: make lvs (log in $(LOGS)/lvs.log)"
 	if $(MAKE) --no-print-directory lvs </dev/null > $(LOGS)/lvs.log 2>&1; then
-		grep -E '^(layout|lvs|pex_netlist):' $(LOGS)/lvs.log
+		grep -E '^(layout|lvs|pex_netlist|well_junctions):' $(LOGS)/lvs.log
 		echo "test: make lvs passed"
 		passed=$$((passed + 1))
 	else
@@ -36,7 +36,7 @@ test:
 		failed=$$((failed + 1))
 	fi
 	echo "test: rule check on build/gds"
-	if tclsh scripts/rule_check.tcl $(foreach cell,$(CELLS),build/gds/$(cell).gds) </dev/null 2>&1 | tee $(LOGS)/rule_check.log; then
+	if tclsh scripts/rule_check.tcl $(foreach cell,$(CELLS) $(TOP),build/gds/$(cell).gds) </dev/null 2>&1 | tee $(LOGS)/rule_check.log; then
 		echo "test: rule check passed"
 		passed=$$((passed + 1))
 	else
@@ -148,13 +148,14 @@ mc: lvs
 	grep -qE '^row .*(missed|not measured)' $$log && { echo "mc: rows missed, see $$log"; exit 1; } || echo "mc: no row missed"
 
 CELLS ?= detector thyristor clamp flag
+TOP ?= bilevel_clamp
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-# Draw each cell, add the resistor marker layers, and print its size
+# Draw each cell and then the top from them, add the resistor marker layers, and print each size
 layout:
 	@mkdir -p build/gds
-	for cell in $(CELLS); do
+	for cell in $(CELLS) $(TOP); do
 		[ -f layout/$$cell.tcl ] || { echo "layout: layout/$$cell.tcl is missing"; exit 1; }
 		echo "layout: $$cell"
 		rm -f build/gds/$$cell.gds
@@ -171,7 +172,7 @@ layout:
 # Plot each drawn cell into doc/layout
 layout_png: layout
 	@mkdir -p doc/layout
-	for cell in $(CELLS); do
+	for cell in $(CELLS) $(TOP); do
 		$(PYTHON_EXE) scripts/render_layout.py build/gds/$$cell.gds doc/layout/$$cell.png || exit 1
 	done
 
@@ -193,9 +194,19 @@ lvs: layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: clamp does not match its schematic"; exit 1; }
 	tclsh scripts/pex_netlist.tcl build/extracted/clamp.spice build/pex/clamp.spice || { echo "lvs: netlist of clamp failed"; exit 1; }
 
+	# Match the top, then add the string wells' junctions to its netlist
+	for cell in $(TOP); do
+		echo "lvs: $$cell"
+		signoff extract signoff/$${cell}_top.toml $$cell -D netlist= </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
+		[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: $$cell does not match spice/$${cell}_top.sp"; exit 1; }
+		echo "lvs: $$cell matches spice/$${cell}_top.sp"
+		tclsh scripts/pex_netlist.tcl build/extracted/$$cell.spice build/pex/$$cell.body.spice || { echo "lvs: netlist of $$cell failed"; exit 1; }
+		tclsh scripts/well_junctions.tcl build/gds/$$cell.gds build/pex/$$cell.body.spice build/pex/$$cell.spice || { echo "lvs: well junctions of $$cell failed"; exit 1; }
+	done
+
 # Run each cell's bench on the extracted and the schematic netlists at one corner
 pex: lvs
-	@tclsh scripts/pex.tcl --cells '$(CELLS)' --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
+	@tclsh scripts/pex.tcl --cells '$(CELLS)' --top '$(TOP)' --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
 
 model datasheet:
 	$(error make $@ is not built yet; it is listed in signoff/pending)

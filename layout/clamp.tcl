@@ -8,8 +8,9 @@ if {$columns < 2} {error "clamp: at least two columns are needed"}
 
 # set the pitches in um
 # A 15 um row pitch gives each Metal3 strap 6.9 um, so four rows carry 27.6 um
-# of each rail, enough for 0.67 A at 25 mA/um.
-set pitch_x 9.0
+# of each rail, enough for 0.67 A at 25 mA/um. The 16.5 um column pitch leaves
+# room for 27.6 um of VSS landing stripes and 27.3 um of VDD stripes on Metal4.
+set pitch_x 16.5
 set pitch_y 15.0
 set strap_gap 0.6
 
@@ -124,7 +125,7 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # split Metal4 into VSS stripes over the column gaps and VDD stripes between them
-set vss_half 0.5
+set vss_half 4.6
 set vdd_edges [list $left]
 for {set gap 0} {$gap < $columns - 1} {incr gap} {
     set x [expr {$gap * $pitch_x + $pitch_x / 2.0}]

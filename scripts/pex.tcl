@@ -43,11 +43,13 @@ cd [file dirname [file dirname [file normalize [info script]]]]
 
 # Split off the cells; the rest goes to sim.tcl
 set cells {}
+set top {}
 set arguments {}
 set bench {}
 foreach {option value} $argv {
     switch -- $option {
         --cells {set cells $value}
+        --top {set top $value}
         --bench {set bench [list --bench $value]}
         default {lappend arguments $option $value}
     }
@@ -60,9 +62,15 @@ if {[llength $cells] == 0} {
 set missing 0
 set count 0
 set failures {}
-foreach cell [concat $cells bilevel_clamp] {
-    set config signoff/$cell.toml
-    set only [expr {$cell eq "bilevel_clamp" ? $bench : {}}]
+set runs {}
+foreach cell $cells {
+    lappend runs $cell signoff/$cell.toml {}
+}
+lappend runs bilevel_clamp signoff/bilevel_clamp.toml $bench
+foreach cell $top {
+    lappend runs "$cell top" signoff/${cell}_top.toml $bench
+}
+foreach {cell config only} $runs {
     puts "pex: $cell, schematic run"
     set schematic [figures_of [run_sim [list --config $config {*}$arguments {*}$only] 1]]
     puts "pex: $cell, extracted run"
@@ -93,4 +101,4 @@ if {$missing} {
 if {[llength $failures]} {
     puts "pex: [llength $failures] runs reported a missed row or a failed bench (listed above)"
 }
-puts "pex: $count figures of [llength $cells] cells and the whole clamp"
+puts "pex: $count figures of [llength $cells] cells, the whole clamp and [llength $top] drawn top"

@@ -1,16 +1,10 @@
 * bilevel_clamp top
 
-.include detector.sp
-.include thyristor.sp
-.include clamp.sp
-.include flag.sp
+.include bilevel_clamp_wiring.sp
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
 
-xdet VDD DET CUT MID VSS detector
-xthy VDD DET CUT GATE VSS thyristor
-xclamp VDD GATE VSS clamp
-xflag GATE VDDL EOS_FLAG VSS flag
+xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
 
 * wire estimates
 * DET runs short and over VDD metal, GATE spans the finger array

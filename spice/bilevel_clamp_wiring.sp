@@ -1,0 +1,13 @@
+* bilevel_clamp wiring
+
+.include detector.sp
+.include thyristor.sp
+.include clamp.sp
+.include flag.sp
+
+.subckt bilevel_clamp_wiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE
+xdet VDD DET CUT MID VSS detector
+xthy VDD DET CUT GATE VSS thyristor
+xclamp VDD GATE VSS clamp
+xflag GATE VDDL EOS_FLAG VSS flag
+.ends bilevel_clamp_wiring
