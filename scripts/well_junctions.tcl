@@ -1,16 +1,13 @@
 # String well junctions
 
-# Neither the PSP model nor Magic's extraction of this kit carries an n-well's junction
-# to the substrate. This script measures every n-well of a drawn cell whose PMOS sits
-# on an inner net, and adds its junction to the netlist as a capacitor to the substrate.
-
 source [file join [file dirname [file normalize [info script]]] gds.tcl]
 
 namespace eval wells {
     # layer map of the kit (klayout/tech/sg13g2.map)
     variable layers {NWell 31/0 Activ 1/0 GatPoly 5/0}
 
-    # n-well to substrate junction of the kit's ddnwpsub diode (ngspice diodes library) with xd = 0:
+    # Neither the PSP model nor Magic's extraction of this kit carries an n-well's junction to the
+    # substrate, so it is taken from the kit's ddnwpsub diode (ngspice diodes library) with xd = 0:
     # area cj, mj, vj; perimeter cjsw, mjsw, php; a fixed 14.4 um of corner with its own cjsw, mjsw, php
     variable area {70.13e-18 0.3874 0.3357}
     variable edge {471.3008e-18 0.2842892 0.6372219}
@@ -157,6 +154,7 @@ proc wells::length_um {text} {
 }
 
 # PMOS devices whose bulk is an inner net: a list of {net sides}
+# Wells on a port are left out, because the supply that drives the port carries them.
 proc wells::inner_pmos {lines} {
     set ports {}
     set found 0

@@ -1,9 +1,5 @@
 # Wire loads of the drawn top
 
-# Prints, for each named net, the capacitance that the top's netlist holds on it and the part
-# that the leaves' own netlists do not hold, which is the wiring between the leaves. The n-well
-# junctions that scripts/well_junctions.tcl adds (Cwell) are left out of the wiring part.
-
 proc fail {message} {
     puts stderr "wire_loads: $message"
     exit 1
@@ -73,6 +69,8 @@ foreach leaf $leaves {
 }
 
 # Print the figures in fF
+# The wiring part leaves out the leaves' own load and the n-well junctions (Cwell) that
+# scripts/well_junctions.tcl adds, so it is what the wires between the leaves add.
 foreach net $nets {
     lassign [dict get $drawn $net] total junction
     if {$total <= 0.0} {fail "$top holds no capacitance on $net"}

@@ -1,8 +1,7 @@
 * bilevel_clamp drawn top
 
-* The drawn top holds the four leaves and their wires and nothing else, so its
-* extracted netlist brings its own wire loads and scripts/well_junctions.tcl adds
-* the string wells' junctions.
+* no wire estimates or junctions here, because LVS refuses ideal capacitors
+* the extracted netlist brings the wires, and scripts/well_junctions.tcl adds the junctions
 .include bilevel_clamp_wiring.sp
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
