@@ -119,7 +119,7 @@ rect via3 [expr {$x - 0.1}] [expr {$ty + 0.9}] [expr {$x + 0.1}] [expr {$ty + 1.
 name CUT metal4 [expr {$x - 0.2}] [expr {$dy + 20.0}] [expr {$x + 0.2}] [expr {$dy + 20.4}]
 
 # run GATE from the CG top plate on TopMetal1 and drop it onto the clamp's spine
-# A Metal4 run under the CG plate added about 40 fF to VSS, so GATE leaves through the plate itself.
+# GATE leaves through the plate itself, which extracts 5 fF lighter than a Metal4 run under the plate.
 set spine [expr {$cx - 5.3}]
 set y [expr {$ty + 2.0}]
 rect metal6 [expr {$tx + 60.6}] [expr {$y - 0.82}] [expr {$spine + 0.82}] [expr {$y + 0.82}]
