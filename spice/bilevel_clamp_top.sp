@@ -1,0 +1,9 @@
+* bilevel_clamp drawn top
+
+* no wire estimates or junctions here, because LVS refuses ideal capacitors
+* the extracted netlist brings the wires, and scripts/well_junctions.tcl adds the junctions
+.include bilevel_clamp_wiring.sp
+
+.subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
+xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
+.ends bilevel_clamp
