@@ -81,14 +81,18 @@ foreach {deck tables} {
 }
 
 # Run the whole-circuit trigger deck with the top cell's own wiring and the configured leaves
-set top [read_file [file join $root spice bilevel_clamp.sp]]
-if {![regexp {(?w)^\.subckt bilevel_clamp\M.*?^\.ends\M[^\n]*} $top subcircuit]} {
-    fail "spice/bilevel_clamp.sp has no subcircuit bilevel_clamp"
+set subcircuits {}
+foreach {file cell} {bilevel_clamp_wiring.sp bilevel_clamp_wiring bilevel_clamp.sp bilevel_clamp} {
+    set text [read_file [file join $root spice $file]]
+    if {![regexp "(?w)^\\.subckt $cell\\M.*?^\\.ends\\M\[^\n\]*" $text subcircuit]} {
+        fail "spice/$file has no subcircuit $cell"
+    }
+    append subcircuits $subcircuit \n
 }
 set deck [read_file [file join $root bench trigger.sp]]
 set include {.include ../spice/bilevel_clamp.sp}
 if {[string first $include $deck] < 0} {fail "bench/trigger.sp does not include the top cell as '$include'"}
-set leaves ".include \$SIGNOFF_HEADER\n.include \$SIGNOFF_NETLIST\n.include \$STDCELL\n$subcircuit"
+set leaves ".include \$SIGNOFF_HEADER\n.include \$SIGNOFF_NETLIST\n.include \$STDCELL\n$subcircuits"
 simulate trigger.sp [string map [list $include $leaves] $deck] trigger
 
 # Read the transistors' trigger
