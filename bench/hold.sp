@@ -35,8 +35,9 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* cap the step at 0.2 us and tie floating nodes through 100 Gohm
-option rshunt=1e11
+* cap the step at 0.2 us, tie floating nodes through 100 Gohm and allow 200 iterations a time point
+* at 100 the solver stopped in 5 of 150 mismatch samples on the drawn leaves as the pair fired or let go
+option rshunt=1e11 itl4=200
 
 * save the rails and the supply currents
 save v(stiff) v(vdd)

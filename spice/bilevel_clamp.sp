@@ -8,9 +8,10 @@ xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
 
 * wire estimates
 * DET runs short and over VDD metal, GATE spans the finger array
+* CUT runs 51 um on Metal4 from the detector to MFB's source, 3.4 fF in the drawn top
 xwdet_up VDD DET cparasitic c=2f
 xwdet_dn DET VSS cparasitic c=1f
-xwcut CUT VSS cparasitic c=1f
+xwcut CUT VSS cparasitic c=3.5f
 xwgate GATE VSS cparasitic c=40f
 
 * string well junctions to the substrate, about 15 fF each

@@ -17,7 +17,7 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 
 ## Results
 
-Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The top cell is not drawn yet. The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
+Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
 Figures from the sign-off run of the spec group on the schematic, 2026-12-24, with the present circuit and the hold bench before its stiff clamp moved to a 0.1 ohm source, on the schematic netlists.
@@ -109,14 +109,17 @@ This runs the block benches, the fit, the model testbench in Icarus (iverilog -g
 
 ## Layout
 
-Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. Every one passes with zero DRC errors and an LVS match.
+Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and layout/bilevel_clamp.tcl places the four leaves and draws the rails and the wires between them by hand. Each leaf has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. The top has its own configuration, signoff/bilevel_clamp_top.toml, with DRC, LVS, the binding benches on its extracted netlist, and rows on the capacitance of DET, CUT and GATE. Every cell passes with zero DRC errors and an LVS match.
 
 | cell | size | bench row |
 |---|---|---|
 | detector | 46.8 um x 33.0 um | string current at 3.3 V, at most 300 nA |
 | thyristor | 70.9 um x 33.2 um | GATE level of the latched pair, at least 2.0 V |
-| clamp | 39.4 um x 68.6 um | on resistance with wiring, at most 3 ohm |
+| clamp | 61.9 um x 68.6 um | on resistance with wiring, at most 3 ohm |
 | flag | 11.1 um x 13.0 um | flag delay, at most 10 ns |
+| bilevel_clamp | 153.6 um x 82.2 um | the binding rows, and the load on DET, CUT and GATE |
+
+VDD and VSS are Metal5 rails along the top and bottom edges of the top cell, and each lies over the clamp's bus bar for its whole length. Your chip-level route must meet each rail over the whole 58.5 um width of the clamp, because 0.67 A needs 27 um of Metal1 to Metal5 at 25 mA/um. VDDL and EOS_FLAG are on Metal4 at the bottom edge, under the VSS rail.
 
 ```
 make layout            # draw every cell into build/gds and print its size
@@ -124,12 +127,12 @@ make lvs               # match every cell and write its extracted netlist to bui
 make pex CORNER=ff TEMP=125   # run the benches on the extracted and the schematic netlists side by side
 make layout_png        # plot every cell into doc/layout
 tclsh scripts/rule_check.tcl build/gds/*.gds   # LU.b and the wide-metal spacing rules
+signoff run signoff/bilevel_clamp_top.toml     # the drawn top, about 7 minutes
 ```
 
-The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node, and with parallel fingers merged into devices of ten, which keeps each finger's geometry and runs the clamp's 160 fingers five times faster. `make lvs` writes them, and every whole-clamp bench and every row in the results table runs on them. `make pex` runs the same benches on the schematic leaves beside them, and its run at ff_hot is recorded in doc/design_notes.md. The top cell is not drawn yet.
+The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node, and with parallel fingers merged into devices of ten, which keeps each finger's geometry and runs the clamp's 160 fingers five times faster. The top's netlist also carries the string wells' junctions to the substrate, which scripts/well_junctions.tcl computes from the drawn wells with the kit's n-well diode. The whole-clamp configuration runs every bench on the extracted leaves with estimated wires between them, and every row in the results table comes from it. signoff/bilevel_clamp_top.toml runs the binding benches on the extracted top. `make pex` runs the benches on the schematic leaves beside the extracted ones, and its run at ff_hot is recorded in doc/design_notes.md.
 
-![detector](doc/layout/detector.png)
-![clamp](doc/layout/clamp.png)
+![bilevel_clamp](doc/layout/bilevel_clamp.png)
 
 ## Using it
 
@@ -188,4 +191,4 @@ The quiet benches (ramp_fast, ramp_slow, overshoot, edges) first run a 1 us ramp
 
 ## Not built yet
 
-The top cell's layout and its own configuration, the datasheet and the make target datasheet are not built yet. Each stands in signoff/pending with its reason.
+The datasheet and the make target datasheet are not built yet. Each stands in signoff/pending with its reason.

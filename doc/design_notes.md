@@ -233,3 +233,15 @@ The model composes the blocks. The detector sweep (rail 0 to 5.5 V, its thyristo
 
 `signoff sim signoff/bilevel_clamp.toml model --corner C --samples 0` on the drawn leaves printed a model trigger less the transistors' of 1.18, -0.27, 13.82, -3.17 and 23.91 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot. The model's hold was 4.011, 4.233, 4.040, 3.904 and 3.766 V, against 4.022, 4.238, 4.051, 3.920 and 3.792 V from the hold bench on the same leaves, so the model reads the hold 6 to 25 mV low. At the cold corners the held pair drops from about 1 A within 0.4 us, so the on-branch slope there rests on 5 to 7 samples. With the thyristor's DET input wired to MID (tests/faults/thyristor_det_on_mid.patch), the whole circuit fired at 2.60 V at tt against the model's 4.62 V.
 
+## Top layout
+
+The top cell places the detector under the thyristor, so that DET and CUT rise straight on Metal4 from the detector's DET column and CUT strip to the thyristor's DET track and MFB's source. DET is about 21 um long, runs more than 10 um from GATE and crosses no other wire. GATE leaves the CG plate on TopMetal1 and drops onto the clamp's spine, which extracts 5 fF lighter than a Metal4 run under the plate. The flag sits below the CG plate and takes GATE from the foot of the spine on Metal3. The cell is 153.6 um x 82.2 um.
+
+The clamp's VSS crossed Metal4 through three 1 um landing stripes, against the 27 um that 0.67 A needs at 25 mA/um. The column pitch went from 9 um to 16.5 um, so the VSS stripes total 27.6 um and the VDD stripes 27.3 um, and the clamp grew from 39.4 um to 61.9 um wide. The on resistance fell from 1.68 to 1.96 ohm to 1.52 to 1.76 ohm (`signoff run signoff/clamp.toml`, extracted with wire resistance). The top's VDD and VSS rails cover the clamp's 4 um bus bars for their whole length.
+
+The top's netlist carries the string wells' junctions from the drawn wells. Each string well measures 44.9 um2 and 34.3 um around its edge, and the kit's n-well diode gives 16.1 fF at 1.8 V and 14.6 fF at 2.7 V, against the 15 fF in spice/bilevel_clamp.sp. scripts/well_junctions.tcl takes the junction at 1.8 V, the lowest reverse bias the string wells see in normal operation, because that gives the largest capacitance.
+
+The top configuration's wires bench reads the capacitance on DET, CUT and GATE from the extracted top and holds each to what the leaves' own netlists carry plus the wire estimate of spice/bilevel_clamp.sp. DET carries 72.0 fF with its 16.1 fF junction, 2.1 fF less than the leaves hold, because RDET's body capacitance splits differently in the top (3.8 fF less to VDD), while the DET wire adds 0.8 fF to VSS, 0.4 fF to GATE and 0.45 fF to CUT. GATE carries 350.9 fF, of which the wires add 10.6 fF against the 40 fF estimate. CUT carried 12.2 fF, of which its 51 um Metal4 run added 3.4 fF against a 1 fF estimate, so the CUT estimate was raised to 3.5 fF and the CUT row bounds it at 12.3 fF (wires bench of `signoff run signoff/bilevel_clamp_top.toml`, extracted top). 20 fF more on DET reads 86 fF in the known-answer test of scripts/wire_loads.tcl, over the 76 fF bound, and a GATE drop left out of the top (the fault top_gate_open) fails the top's LVS.
+
+On the extracted top, with the larger bootstrap MIM of the flag, the first whole run met every binding row at the five corners but stopped the solver in the hold bench at ff_hot (`signoff run signoff/bilevel_clamp_top.toml`, 7 minutes). The same run with itl4=200 went through to 3.79 V, as did reltol=1e-4, gmin=1e-11 or a 0.1 us step cap. On the 5 hold samples that had stopped in the whole-clamp run, itl4=200 let every one run and gmin=1e-11 stopped one, so the hold bench now allows 200 iterations a time point.
+
