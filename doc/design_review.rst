@@ -29,7 +29,7 @@ First review
      - DET's capacitance to VSS makes it lag VDD by about 1 V on a 10 ns edge, while a large capacitance to VDD slows its recovery after a pulse.
      - breaks quiet rows or release
      - RDET is drawn over an n-well tied to VDD, MP's gate bootstraps to VDD, and a 60 fF MIM capacitor from VDD to DET swamps the string well junctions (see V3).
-     - ramp_fast and overshoot at ff_hot (1.10 mA and 1.94 mA peak), release at ss_cold (3.4e-8 uA). The extracted DET capacitance is not checked yet (layout_top).
+     - ramp_fast and overshoot at ff_hot (1.10 mA and 1.94 mA peak), release at ss_cold (3.4e-8 uA). The extracted top's DET capacitance is held by the row det_load of signoff/bilevel_clamp_top.toml (72.0 fF against at most 76 fF).
    * - R4
      - At 3.9 V with the trigger at its low edge, the edge lag and coupled GATE start MFB, and the pair latches if the hold is under 3.9 V.
      - breaks quiet_overshoot rows
@@ -77,7 +77,7 @@ Second reading
      - Sign-off lists only the leaves, so a top layout that swaps DET and GATE, or adds 20 fF to DET, passes every check.
      - breaks the extracted rows once drawn
      - A configuration of kind analog for the top cell, with DRC, LVS and the binding benches on its extracted netlist.
-     - Not built yet. layout_top stands in signoff/pending.
+     - signoff/bilevel_clamp_top.toml: the top's LVS (the fault top_gate_open leaves a GATE drop out and fails it), and the rows det_load, cut_load and gate_load on the extracted top (20 fF more on DET reads 86 fF against at most 76 fF in the known-answer test of scripts/wire_loads.tcl).
 
 Review of the changed plan
 --------------------------
