@@ -218,6 +218,24 @@ The whole sign-off run on the drawn leaves (`signoff run signoff/bilevel_clamp.t
 | edge_peak at ff_hot | 1.06 mA | 1.11 mA |
 | flag_delay (stretch) | 2.82 to 4.83 ns | 2.19 to 2.72 ns, 2.41 to 3.03 ns with the larger bootstrap MIM below |
 
+`make pex CORNER=ff TEMP=125` ran every bench at ff_hot on the schematic leaves and on the drawn ones, before the clamp was widened for the top and before the hold bench's iteration limit was raised, so the schematic hold run stopped the solver there:
+
+| figure at ff_hot | schematic | drawn leaves |
+|---|---|---|
+| trigger.vtrig_v | 4.5555 V | 4.5482 V |
+| trigger_temp.dvtrig_v | 0.0686 V | 0.0670 V |
+| hbm.vrail_50ns_v | 4.4605 V | 4.4463 V |
+| hbm.vrail_peak_v | 7.6355 V | 7.6466 V |
+| hbm.fire_ns | 1.401 ns | 1.238 ns |
+| edges.ipeak_ma | 1.060 mA | 1.111 mA |
+| overshoot.ipeak_ma | 0.501 mA | 0.510 mA |
+| release.iclamp_1us_ua | 3.63 uA | 3.74 uA |
+| release.live_1kv_50ns_v | 4.317 V | 4.464 V |
+| step.fire_ns | 207 ns | 255 ns |
+| leak.irail_ua | 1.268 uA | 1.281 uA |
+| function.flag_delay_ns | 3.44 ns | 2.88 ns |
+| clamp_block.ron_ohm | 1.587 ohm | 1.964 ohm, with the metal resistance |
+
 The drawn detector and thyristor add wiring and resistor-body capacitance to DET, TAP and GATE, so the pair fires later on a step and the live-rail pulses under 1 kV stand longer above 5.0 V. Both rows were already missed and stay in signoff/pending with the new figures. Every other locked row is met at the five corners except two, which were mended:
 
 - EOS_FLAG rose to 0.118 V during the 10 ns power-up at ss_cold, above the 10% of VDDL that the function bench allows. The drawn buffer couples its inner nodes to VDDL by about 1 fF each, which the 13 fF bootstrap MIM no longer outweighs. A 4 um x 4 um MIM (about 24 fF) brought the glitch to 0.086 V at ss_cold, and a 5 um MIM only to 0.086 V as well, so the 4 um one was kept. The function bench then passed at all five corners with flag delays of 2.41 to 3.03 ns (`signoff sim signoff/bilevel_clamp.toml function --corner C --samples 0`, drawn leaves).
