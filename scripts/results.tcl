@@ -3,7 +3,7 @@
 
 package require csv
 
-set usage "usage: tclsh scripts/results.tcl VALUES_CSV LIMITS_TOML... \[--readme README.md --run TEXT\]"
+set usage "usage: tclsh scripts/results.tcl VALUES_CSV LIMITS_TOML... \[--readme README.md --run TEXT --netlists TEXT\]"
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 # parse arguments
@@ -11,11 +11,13 @@ set csvFile ""
 set tomlFiles {}
 set readme ""
 set runText ""
+set netlistText ""
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set arg [lindex $argv $i]
     switch -- $arg {
         --readme { set readme [lindex $argv [incr i]] }
         --run { set runText [lindex $argv [incr i]] }
+        --netlists { set netlistText [lindex $argv [incr i]] }
         default {
             if {$csvFile eq ""} { set csvFile $arg } else { lappend tomlFiles $arg }
         }
@@ -114,7 +116,12 @@ if {$first < 0 || $last < $first} {
     puts stderr "results: $readme has no results markers"
     exit 1
 }
-set note "Figures from $runText, on the [join [lsort [array names source]] { and }] netlists."
+# name the netlists in the caller's words where signoff's label covers only its least drawn cell
+# signoff marks a row "schematic" when any cell of its run is, and the benches' load inverter always is
+if {$netlistText eq ""} {
+    set netlistText "the [join [lsort [array names source]] { and }] netlists"
+}
+set note "Figures from $runText, on $netlistText."
 set body "$begin\n$note\n\n$table\n"
 set text "[string range $text 0 [expr {$first - 1}]]$body[string range $text $last end]"
 set handle [open $readme w]

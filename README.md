@@ -20,49 +20,49 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the sign-off run of the spec group on the schematic, 2026-12-24, with the present circuit and the hold bench before its stiff clamp moved to a 0.1 ohm source, on the schematic netlists.
+Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, before the clamp was widened for the top cell, on the four drawn leaves, extracted, with the kit's sg13g2_inv_1 load from its schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| trigger | min 4.0, max 5.0 V | 4.62 | 4.71 | 4.69 | 4.49 | 4.55 |
-| trigger_mismatch | min 4.0 V | 4.6 to 4.65 | 4.69 to 4.73 | 4.66 to 4.72 | 4.46 to 4.51 | 4.52 to 4.59 |
-| hbm_clamp | max 5.0 V | 4.4 | 4.44 | 4.62 | 4.22 | 4.46 |
-| hbm_peak | max 6.5 V (stretch) | 7.58 | 7.63 | 8.23 | 6.97 | 7.64 |
-| quiet_fast_peak | max 5 mA | 7.34e-04 | 1.34e-06 | 4.47e-03 | 4.06e-04 | 0.166 |
-| quiet_fast_settle | min -100, max 100 nA | 9.83e-07 | 7.11e-11 | 5.52e-04 | 2.27e-09 | 4.21e-05 |
-| quiet_slow_peak | max 5 mA | 1.55e-07 | 3.50e-11 | 1.29e-05 | 4.86e-09 | 2.65e-04 |
-| quiet_slow_settle | min -100, max 100 nA | 1.08e-07 | 2.22e-12 | 1.95e-05 | -7.66e-10 | 2.32e-06 |
-| quiet_overshoot_peak | max 5 mA | 1.95e-03 | 3.86e-06 | 9.31e-03 | 1.47e-03 | 0.398 |
-| quiet_overshoot_settle | min -100, max 100 nA | 5.63e-05 | 1.36e-09 | 9.40e-03 | 9.58e-07 | 0.0134 |
-| release | max 100 uA | 1.52e-04 | 3.44e-08 | 0.0128 | 4.64e-06 | 0.256 |
+| trigger | min 4.0, max 5.0 V | 4.62 | 4.7 | 4.69 | 4.48 | 4.55 |
+| trigger_mismatch | min 4.0 V | 4.59 to 4.63 | 4.68 to 4.72 | 4.65 to 4.71 | 4.45 to 4.5 | 4.51 to 4.57 |
+| hbm_clamp | max 5.0 V | 4.5 | 4.61 | 4.55 | 4.3 | 4.45 |
+| hbm_peak | max 6.5 V (stretch) | 7.8 | 8.07 | 8.31 | 7.33 | 7.65 |
+| quiet_fast_peak | max 5 mA | 0.0307 | 0.0226 | 0.038 | 0.0319 | 0.234 |
+| quiet_fast_settle | min -100, max 100 nA | 0.494 | -0.0251 | 2.59 | 0.0821 | 0.0631 |
+| quiet_slow_peak | max 5 mA | 6.43e-04 | 1.64e-04 | 1.08e-03 | 1.01e-03 | 3.80e-03 |
+| quiet_slow_settle | min -100, max 100 nA | 0.0611 | -3.23e-04 | 0.0457 | 0.0188 | 4.07e-03 |
+| quiet_overshoot_peak | max 5 mA | 0.0431 | 0.0284 | 0.0554 | 0.0483 | 0.51 |
+| quiet_overshoot_settle | min -100, max 100 nA | 9.54 | -0.21 | 19.9 | 6.53 | 3.56 |
+| release | max 100 uA | 0.637 | 0.155 | 1.24 | 0.859 | 3.74 |
 | leak_typical | max 0.2 uA | 0.188 |  |  |  |  |
-| leak_fast_hot | max 10 uA |  |  |  |  | 3.96 |
+| leak_fast_hot | max 10 uA |  |  |  |  | 4.01 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 3.3 | 4.83 | 3.02 | 3.86 | 2.82 |
+| flag_delay | max 20 ns (stretch) | 2.72 | 2.96 | 3.03 | 2.41 | 2.89 |
 | model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| trigger_mismatch_high | max 5.0 V | 4.6 to 4.65 | 4.69 to 4.73 | 4.66 to 4.72 | 4.46 to 4.51 | 4.52 to 4.59 |
-| trigger_temperature | min -0.1, max 0.1 V | 0.0177 | -0.0148 |  | 0.0686 |  |
-| hold | min 3.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
-| hold_max | max 4.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
-| hold_supply | min 3.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
-| hold_supply_max | max 4.75 V | 4.03 | 4.24 | 4.06 | 3.92 | 3.8 |
+| trigger_mismatch_high | max 5.0 V | 4.59 to 4.63 | 4.68 to 4.72 | 4.65 to 4.71 | 4.45 to 4.5 | 4.51 to 4.57 |
+| trigger_temperature | min -0.1, max 0.1 V | 0.0163 | -0.0156 |  | 0.067 |  |
+| hold | min 3.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
+| hold_max | max 4.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
+| hold_supply | min 3.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
+| hold_supply_max | max 4.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
 | hold_mismatch | min 3.75 V |  |  |  |  |  |
 | hold_mismatch_high | max 4.75 V |  |  |  |  |  |
-| level_speed | max 20 ns | 238 | 270 | 335 | 165 | 210 |
-| edge_peak | max 5 mA | 0.0106 | 2.80e-05 | 0.0235 | 0.0221 | 0.919 |
-| edge_settle | min -100, max 100 nA | 5.63e-05 | 1.36e-09 | 9.41e-03 | 9.58e-07 | 0.0134 |
-| edge_flag | max 0.1 | 5.14e-08 | 3.76e-09 | 5.56e-07 | 5.60e-08 | 1.15e-05 |
+| level_speed | max 20 ns | 290 | 328 | 406 | 200 | 255 |
+| edge_peak | max 5 mA | 0.0652 | 0.0746 | 0.0807 | 0.0812 | 1.11 |
+| edge_settle | min -100, max 100 nA | 9.55 | -0.211 | 20 | 6.53 | 3.57 |
+| edge_flag | max 0.1 | 5.22e-08 | 5.98e-09 | 5.59e-07 | 5.57e-08 | 1.15e-05 |
 | dc_release_fired | min 4 | 8 | 6 | 8 | 8 | 8 |
-| dc_release_36 | max 100 uA | 1.56e-04 | 3.49e-08 | 0.0131 | 4.86e-06 | 0.265 |
-| dc_release_overvoltage | max 100 uA | 1.56e-04 | 3.49e-08 | 0.0131 | 4.86e-06 | 0.265 |
-| dc_release_33 | max 100 uA | 1.27e-04 | 2.86e-08 | 0.0108 | 3.55e-06 | 0.19 |
-| dc_release_30 | max 100 uA | 1.08e-04 | 2.34e-08 | 9.58e-03 | 2.89e-06 | 0.162 |
-| dc_release_50ohm | max 100 uA | 1.56e-04 | 3.49e-08 | 0.013 | 4.86e-06 | 0.265 |
-| live_hbm_clamp | max 5.0 V | 4.24 | 4.27 | 4.46 | 4.11 | 4.32 |
-| live_hbm_clamp_mismatch | max 5.0 V | 3.92 to 4.57 | 3.86 to 4.67 | 4.11 to 4.79 | 3.79 to 4.43 | 4.02 to 4.6 |
-| live_pulse_clamp | max 5.0 V | 5.23 | 5.29 | 5.45 | 5.22 | 5.23 |
-| live_hbm_peak | max 6.5 V (stretch) | 7.57 | 7.66 | 8 | 7.11 | 7.54 |
+| dc_release_36 | max 100 uA | 0.733 | 0.162 | 1.41 | 1.05 | 4.09 |
+| dc_release_overvoltage | max 100 uA | 0.733 | 0.162 | 1.41 | 1.05 | 4.09 |
+| dc_release_33 | max 100 uA | 0.192 | 0.106 | 0.358 | 0.218 | 1.3 |
+| dc_release_30 | max 100 uA | 0.122 | 0.0655 | 0.162 | 0.146 | 0.543 |
+| dc_release_50ohm | max 100 uA | 0.723 | 0.162 | 1.36 | 1.05 | 4.06 |
+| live_hbm_clamp | max 5.0 V | 4.45 | 4.52 | 4.59 | 4.29 | 4.46 |
+| live_hbm_clamp_mismatch | max 5.0 V | 4.16 to 4.72 | 4.17 to 4.85 | 4.27 to 4.86 | 4.01 to 4.53 | 4.22 to 4.67 |
+| live_pulse_clamp | max 5.0 V | 5.23 | 5.74 | 5.64 | 5.23 | 5.23 |
+| live_hbm_peak | max 6.5 V (stretch) | 7.9 | 8.12 | 8.22 | 7.52 | 7.68 |
 <!-- results end -->
 
 The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners, except the hold over mismatch at ff_hot. Rows that are still missed (the level path speed, the live-rail pulses under 1 kV and the hold over mismatch) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
@@ -164,7 +164,7 @@ Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samp
 To refresh the results table above after a sign-off run:
 
 ```
-tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bilevel_clamp.limits.toml signoff/bilevel_clamp.toml --readme README.md --run "the sign-off run of DATE"
+tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bilevel_clamp.limits.toml signoff/bilevel_clamp.toml --readme README.md --run "the sign-off run of DATE" --netlists "the four drawn leaves, extracted"
 ```
 
 ## Benches
