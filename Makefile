@@ -197,8 +197,20 @@ lvs: layout
 pex: lvs
 	@tclsh scripts/pex.tcl --cells '$(CELLS)' --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' $(if $(BENCH),--bench '$(BENCH)')
 
-model datasheet:
+model:
 	$(error make $@ is not built yet; it is listed in signoff/pending)
+
+PLOTS ?= 1
+VALUES ?= build/signoff/bilevel_clamp/spec/values.csv
+RUN ?=
+
+# Plot the bench waveforms on the drawn leaves, then write doc/datasheet.md from the last sign-off run
+datasheet: $(if $(filter 1,$(PLOTS)),lvs)
+	@if [ "$(PLOTS)" = 1 ]; then
+		tclsh scripts/plots.tcl --config signoff/bilevel_clamp.toml --out doc/plots || exit 1
+	fi
+	tclsh scripts/datasheet.tcl --values $(VALUES) --config signoff/bilevel_clamp.toml --out doc/datasheet.md \
+		--plots doc/plots --crossings build/crossings.log --mc build/mc.log $(if $(RUN),--run '$(RUN)')
 
 clean:
 	rm -rf build
