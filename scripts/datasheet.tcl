@@ -365,7 +365,7 @@ proc log_date {path} {
 # Summarise a make crossings log: rows missed or unmeasured at each crossing
 proc crossings_section {path} {
     if {$path eq "" || ![file isfile $path]} {
-        return "The resistor and supply crossings (`make crossings`) are recorded in the design notes (Resistor crossings).\
+        return "The resistor and supply crossings (`make crossings`) are recorded in the design notes, section Resistor crossings.\
 They were not rerun by `make datasheet`, and no build/crossings.log was found."
     }
     set place ""
@@ -396,7 +396,7 @@ Of the [expr {$met + [llength $lines]}] rows run there, $met were met."
 # Summarise a make mc log: the lowest and highest sample of each figure
 proc mc_section {path} {
     if {$path eq "" || ![file isfile $path]} {
-        return "The 100-sample mismatch runs (`make mc`) are recorded in the design notes (Mismatch).\
+        return "The 100-sample mismatch runs (`make mc`) are recorded in the design notes, section Mismatch.\
 They were not rerun by `make datasheet`, and no build/mc.log was found."
     }
     set lines {}
@@ -421,8 +421,7 @@ They were not rerun by `make datasheet`, and no build/mc.log was found."
 proc model_section {folder} {
     set file [file join $folder bilevel_clamp.sv]
     if {![file isfile $file]} {
-        return "The real-number SystemVerilog model (model/bilevel_clamp.sv) is not in the project yet, so no model is described here,\
-and the model_trigger row above is not measured."
+        return "The real-number SystemVerilog model (model/bilevel_clamp.sv) is not in the project yet, so no model is described here."
     }
     set text [slurp $file]
     set ports {}
@@ -488,7 +487,7 @@ Its ports, as declared there:\n\n| port | direction | type |\n|---|---|---|\n[jo
 }
 
 # List the plots that scripts/plots.tcl wrote, with their captions
-proc plots_section {folder layoutFolder} {
+proc plots_section {folder} {
     set lines {}
     set index [file join $folder plots.txt]
     if {$folder ne "" && [file isfile $index]} {
@@ -502,18 +501,22 @@ proc plots_section {folder layoutFolder} {
         }
     }
     if {![llength $lines]} {
-        lappend lines "No waveform plots have been made. `make datasheet` with PLOTS=1 runs the benches and writes them.\n"
-    }
-    set layouts {}
-    foreach path [lsort [glob -nocomplain -directory $layoutFolder *.png]] {
-        set cell [file rootname [file tail $path]]
-        lappend layouts "!\[$cell\]([relative $layoutFolder]/[file tail $path])\n\n*$cell, drawn by layout/$cell.tcl and plotted by scripts/render_layout.py (make layout_png).*\n"
-    }
-    if {[llength $layouts]} {
-        lappend lines "### Layout\n\nEach leaf as `make layout` draws it.\n"
-        lappend lines {*}$layouts
+        lappend lines "No waveform plots have been made. `make datasheet` with PLOTS=1 runs the benches and plots them.\n"
     }
     return [join $lines \n]
+}
+
+# Link the plots of the drawn leaves
+proc layout_section {folder} {
+    set lines {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.png]] {
+        set cell [file rootname [file tail $path]]
+        lappend lines "!\[$cell\]([relative $folder]/[file tail $path])\n\n*The $cell leaf, drawn by layout/$cell.tcl and plotted by scripts/render_layout.py (make layout_png).*\n"
+    }
+    if {![llength $lines]} {
+        return "No layout plot is in $folder. `make layout_png` plots every drawn leaf.\n"
+    }
+    return "Each leaf is drawn by a Magic Tcl script from the kit's device generators.\n\n[join $lines \n]"
 }
 
 # Parse the arguments
@@ -597,6 +600,7 @@ and typical the mean at $typical. A stretch row is printed and gates nothing."
 lappend out ""
 lappend out "Every whole-clamp row is simulated on the extracted leaves (detector, thyristor and clamp from the netlists that `make lvs` writes to build/pex,\
 the flag as the sign-off tool extracts it), with estimated wire loads between them from spice/bilevel_clamp.sp.\
+The extraction carries capacitance but no metal resistance, and the clamp's on resistance with its wiring is signed in the clamp's own configuration.\
 The model row gives the model's figure less that of the same extracted circuit."
 if {$onSchematic} {
     lappend out "The sign-off tool marks these values as schematic because the testbench load on EOS_FLAG, one sg13g2_inv_1 from the kit's standard cells,\
@@ -624,18 +628,25 @@ if {[llength $missed] || [llength $unmeasured]} {
     }
     lappend out ""
 }
+lappend out "## Waveforms"
+lappend out ""
+lappend out [plots_section [dict get $options --plots]]
+lappend out "## Layout"
+lappend out ""
+lappend out [layout_section [dict get $options --layout]]
+lappend out "## Mismatch"
+lappend out ""
+set sampleCounts [lsort -unique -integer [lmap row $rows {dict get $spec($row) samples}]]
+set sampleCounts [lsearch -all -inline -not $sampleCounts 0]
+if {[llength $sampleCounts]} {
+    lappend out "The sign-off run's own mismatch rows, with [join $sampleCounts { or }] fixed-seed samples, are in the tables above."
+}
+lappend out [mc_section [dict get $options --mc]]
+lappend out ""
 lappend out "## Crossings"
 lappend out ""
 lappend out [crossings_section [dict get $options --crossings]]
 lappend out ""
-lappend out "## Mismatch"
-lappend out ""
-lappend out "The sign-off run's own mismatch rows are in the tables above."
-lappend out [mc_section [dict get $options --mc]]
-lappend out ""
-lappend out "## Waveforms"
-lappend out ""
-lappend out [plots_section [dict get $options --plots] [dict get $options --layout]]
 lappend out "## Model"
 lappend out ""
 lappend out [model_section [dict get $options --model]]
