@@ -67,6 +67,8 @@ Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, b
 
 The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners, except the hold over mismatch at ff_hot. Rows that are still missed (the level path speed, the live-rail pulses under 1 kV and the hold over mismatch) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
 
+The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typical and maximum of every row from the last sign-off run, and plots of the main benches. `make datasheet` writes it, and `make datasheet PLOTS=0` rewrites the text alone.
+
 ## Ports
 
 | port | direction | domain | description |
@@ -136,7 +138,7 @@ The netlists in build/pex are Magic's extraction with each resistor body's capac
 
 ## Using it
 
-You need ngspice 45, Icarus Verilog (iverilog and vvp), the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models and its Magic setup), Magic, a Python with the klayout module in $PYTHON_EXE, Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
+You need ngspice 45, Icarus Verilog (iverilog and vvp), gnuplot for the datasheet's plots, the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2 with its compiled OSDI models and its Magic setup), Magic, a Python with the klayout module in $PYTHON_EXE, Tcl 8.6 with tcllib, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending.
 
 Run the benches at one point:
 
@@ -186,9 +188,7 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | edges | 0 to 3.6 V in 1, 2, 3 and 5 ns, and 0 to 3.9 V in 1 ns | ipeak_ma, settle_na, flag_ratio (worst edge) |
 | leak | rail to the corner supply, 100 us settle | irail_ua |
 | function | both supplies up in 10 ns, the HBM pulse at 2 us, run to 4 us | fails, flag_delay_ns |
+| model | the block benches of bench/model at the corner, the fit, the model in Icarus and the trigger ramp on the whole circuit | trigger_err_mv |
+| wires (top configuration) | reads the extracted top's netlist | det_ff, cut_ff, gate_ff and their wire parts |
 
 The quiet benches (ramp_fast, ramp_slow, overshoot, edges) first run a 1 us ramp to 3.6 V in the same deck. settle_na is the clamp current 2 us after the edge's top less the current of that unfired run at the same time, so a clamp that stays on fails it.
-
-## Not built yet
-
-The datasheet and the make target datasheet are not built yet. Each stands in signoff/pending with its reason.

@@ -263,3 +263,7 @@ The top configuration's wires bench reads the capacitance on DET, CUT and GATE f
 
 On the extracted top, with the larger bootstrap MIM of the flag, the first whole run met every binding row at the five corners but stopped the solver in the hold bench at ff_hot (`signoff run signoff/bilevel_clamp_top.toml`, 7 minutes). The same run with itl4=200 went through to 3.79 V, as did reltol=1e-4, gmin=1e-11 or a 0.1 us step cap. On the 5 hold samples that had stopped in the whole-clamp run, itl4=200 let every one run and gmin=1e-11 stopped one, so the hold bench now allows 200 iterations a time point.
 
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md from build/signoff/bilevel_clamp/spec/values.csv with scripts/datasheet.tcl, and scripts/plots.tcl plots four benches on the drawn leaves with gnuplot, each from `signoff sim signoff/bilevel_clamp.toml BENCH --corner C --samples 0`. The runs mark their values as schematic only because of the kit's sg13g2_inv_1 that loads EOS_FLAG, and the run folders' cells.spice hold the detector, thyristor and clamp from build/pex and the flag as Magic extracts it. gnuplot (Debian package gnuplot-nox) is needed for the plots alone, and CI does not plot.
+
