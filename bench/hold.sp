@@ -35,15 +35,16 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* cap the step at 0.2 us, tie floating nodes through 100 Gohm and allow 200 iterations a time point
-* at 100 the solver stopped in 5 of 150 mismatch samples on the drawn leaves as the pair fired or let go
+* tie floating nodes through 100 Gohm and allow 200 iterations a time point
+* with a 0.2 us step cap the solver stopped in 4 to 6 of 150 mismatch samples on the drawn leaves, and at one corner of the drawn top, as the pair let go
 option rshunt=1e11 itl4=200
 
 * save the rails and the supply currents
 save v(stiff) v(vdd)
 save i(vsense) i(vsense_sup)
 
-tran 1u 3.32m 0 0.2u
+* cap the step at 0.1 us
+tran 1u 3.32m 0 0.1u
 
 * write waveforms for figures.tcl
 let vrail = v(stiff)

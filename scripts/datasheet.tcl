@@ -418,6 +418,21 @@ They were not rerun by `make datasheet`, and no build/mc.log was found."
 }
 
 # Describe the model from what its folder holds
+# Return the text between the parenthesis at index open and its partner
+proc enclosed {text open} {
+    set depth 0
+    for {set index $open} {$index < [string length $text]} {incr index} {
+        switch -- [string index $text $index] {
+            ( { incr depth }
+            ) {
+                incr depth -1
+                if {$depth == 0} { return [string range $text [expr {$open + 1}] [expr {$index - 1}]] }
+            }
+        }
+    }
+    fail "unbalanced parentheses in the model's module header"
+}
+
 proc model_section {folder} {
     set file [file join $folder bilevel_clamp.sv]
     if {![file isfile $file]} {
@@ -427,12 +442,24 @@ proc model_section {folder} {
     set ports {}
     set parameters {}
     set body [regsub -all {//[^\n]*} $text ""]
-    if {![regexp {module\s+bilevel_clamp\s*(?:#\s*\((.*?)\)\s*)?\((.*?)\);} $body -> header list]} {
+    if {![regexp -indices {module\s+bilevel_clamp\M} $body found]} {
         fail "$file has no module bilevel_clamp with a port list"
     }
+    set at [expr {[lindex $found 1] + 1}]
+    set header ""
+    if {[regexp -start $at -indices {\A\s*#\s*\(} $body open]} {
+        set header [enclosed $body [lindex $open 1]]
+        set at [expr {[lindex $open 1] + [string length $header] + 2}]
+    }
+    if {![regexp -start $at -indices {\A\s*\(} $body open]} {
+        fail "$file has no module bilevel_clamp with a port list"
+    }
+    set list [enclosed $body [lindex $open 1]]
     foreach item [split $header ,] {
         if {[regexp {^\s*parameter\s+(?:(?:real|integer|int)\s+)?(\w+)\s*=\s*(.*?)\s*$} $item -> name value]} {
             lappend parameters "| $name | $value |"
+        } elseif {[regexp {^\s*parameter\s+(?:(?:real|integer|int)\s+)?(\w+)\s*$} $item -> name]} {
+            lappend parameters "| $name | none, set by the fit |"
         }
     }
 

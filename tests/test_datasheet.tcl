@@ -225,6 +225,14 @@ set text [join $lines \n]
 report model_body [expr {$code ? "exit $code: $output" : [string match "*| VSS | inout | wire |*| i_rail | output | real |*" $text] ? "" : "body ports not listed"}]
 report model_lacks [expr {[string match "*lacks the IP's ports VDDL,*" $text] ? "" : "the missing VDDL is not named"}]
 
+# Read parameters with no default, and a function with parentheses before the body
+set model [file join $folder model_fitted]
+file mkdir $model
+write [file join $model bilevel_clamp.sv] "module bilevel_clamp #(\n  parameter real trigger_v,\n  parameter real hold_v\n) (\n  input real VDD,\n  input real VSS,\n  input real VDDL,\n  output real I_VDD,\n  output logic EOS_FLAG\n);\n  function automatic real between(input real cold, input real hot);\n    return (cold + hot) / 2.0;\n  endfunction\nendmodule\n"
+lassign [run model_fitted [lines_of $trigger] --model $model] code lines output
+set text [join $lines \n]
+report model_fitted [expr {$code ? "exit $code: $output" : [string match "*| I_VDD | output | real |*| EOS_FLAG | output | logic |*| hold_v | none, set by the fit |*| trigger_v | none, set by the fit |*" $text] ? "" : "fitted parameters or ports not listed"}]
+
 # Refuse a model with no module
 set model [file join $folder model_broken]
 file mkdir $model

@@ -261,7 +261,15 @@ The top's netlist carries the string wells' junctions from the drawn wells. Each
 
 The top configuration's wires bench reads the capacitance on DET, CUT and GATE from the extracted top and holds each to what the leaves' own netlists carry plus the wire estimate of spice/bilevel_clamp.sp. DET carries 72.0 fF with its 16.1 fF junction, 2.1 fF less than the leaves hold, because RDET's body capacitance splits differently in the top (3.8 fF less to VDD), while the DET wire adds 0.8 fF to VSS, 0.4 fF to GATE and 0.45 fF to CUT. GATE carries 350.9 fF, of which the wires add 10.6 fF against the 40 fF estimate. CUT carried 12.2 fF, of which its 51 um Metal4 run added 3.4 fF against a 1 fF estimate, so the CUT estimate was raised to 3.5 fF and the CUT row bounds it at 12.3 fF (wires bench of `signoff run signoff/bilevel_clamp_top.toml`, extracted top). 20 fF more on DET reads 86 fF in the known-answer test of scripts/wire_loads.tcl, over the 76 fF bound, and a GATE drop left out of the top (the fault top_gate_open) fails the top's LVS.
 
-On the extracted top, with the larger bootstrap MIM of the flag, the first whole run met every binding row at the five corners but stopped the solver in the hold bench at ff_hot (`signoff run signoff/bilevel_clamp_top.toml`, 7 minutes). The same run with itl4=200 went through to 3.79 V, as did reltol=1e-4, gmin=1e-11 or a 0.1 us step cap. On the 5 hold samples that had stopped in the whole-clamp run, itl4=200 let every one run and gmin=1e-11 stopped one, so the hold bench now allows 200 iterations a time point.
+On the extracted top, with the larger bootstrap MIM of the flag, the first whole run met every binding row at the five corners but stopped the solver in the hold bench at ff_hot (`signoff run signoff/bilevel_clamp_top.toml`, 7 minutes). The same run with itl4=200 went through to 3.79 V, as did reltol=1e-4, gmin=1e-11 or a 0.1 us step cap. On the 5 hold samples that had stopped in the whole-clamp run, itl4=200 let every one run and gmin=1e-11 stopped one, so the hold bench was given 200 iterations a time point. The next clean-clone CI run then stopped the hold at ff_cold on the top and in 6 of 150 samples of the whole clamp (tt, ss_hot, two at ff_cold, two at ff_hot), other samples than before, so the stops follow the netlist's order and the solver's path rather than one setting. Four decks were then run on the 5 nominal corners of both configurations and the 6 stopped samples, 16 runs each, from that run's own decks:
+
+| change to the hold deck | runs stopped of 16 |
+|---|---|
+| reltol=1e-4, itl4 back to 100 | 1 (a mismatch sample) |
+| trtol=1 | 3 (three nominal corners of the whole clamp) |
+| 0.1 us step cap | 0 |
+
+The hold bench now caps the step at 0.1 us, which makes it about 1.6 times slower. The hold read the same to 0.1 mV in every run that went through.
 
 ## Datasheet
 
