@@ -20,49 +20,49 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, before the clamp was widened for the top cell, on the four drawn leaves, extracted, with the kit's sg13g2_inv_1 load from its schematic.
+Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, before the hold bench's step cap went to 0.1 us, on the four drawn leaves, extracted, with the kit's sg13g2_inv_1 load from its schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | trigger | min 4.0, max 5.0 V | 4.62 | 4.7 | 4.69 | 4.48 | 4.55 |
 | trigger_mismatch | min 4.0 V | 4.59 to 4.63 | 4.68 to 4.72 | 4.65 to 4.71 | 4.45 to 4.5 | 4.51 to 4.57 |
-| hbm_clamp | max 5.0 V | 4.5 | 4.61 | 4.55 | 4.3 | 4.45 |
-| hbm_peak | max 6.5 V (stretch) | 7.8 | 8.07 | 8.31 | 7.33 | 7.65 |
-| quiet_fast_peak | max 5 mA | 0.0307 | 0.0226 | 0.038 | 0.0319 | 0.234 |
-| quiet_fast_settle | min -100, max 100 nA | 0.494 | -0.0251 | 2.59 | 0.0821 | 0.0631 |
+| hbm_clamp | max 5.0 V | 4.5 | 4.6 | 4.51 | 4.3 | 4.44 |
+| hbm_peak | max 6.5 V (stretch) | 7.78 | 8.05 | 8.3 | 7.32 | 7.63 |
+| quiet_fast_peak | max 5 mA | 0.0304 | 0.0223 | 0.0378 | 0.032 | 0.246 |
+| quiet_fast_settle | min -100, max 100 nA | 0.495 | -0.0251 | 2.59 | 0.0822 | 0.0632 |
 | quiet_slow_peak | max 5 mA | 6.43e-04 | 1.64e-04 | 1.08e-03 | 1.01e-03 | 3.80e-03 |
-| quiet_slow_settle | min -100, max 100 nA | 0.0611 | -3.23e-04 | 0.0457 | 0.0188 | 4.07e-03 |
-| quiet_overshoot_peak | max 5 mA | 0.0431 | 0.0284 | 0.0554 | 0.0483 | 0.51 |
-| quiet_overshoot_settle | min -100, max 100 nA | 9.54 | -0.21 | 19.9 | 6.53 | 3.56 |
+| quiet_slow_settle | min -100, max 100 nA | 0.0612 | -3.21e-04 | 0.0458 | 0.0189 | 4.07e-03 |
+| quiet_overshoot_peak | max 5 mA | 0.0434 | 0.0281 | 0.0565 | 0.0487 | 0.537 |
+| quiet_overshoot_settle | min -100, max 100 nA | 9.55 | -0.21 | 19.9 | 6.53 | 3.56 |
 | release | max 100 uA | 0.637 | 0.155 | 1.24 | 0.859 | 3.74 |
 | leak_typical | max 0.2 uA | 0.188 |  |  |  |  |
 | leak_fast_hot | max 10 uA |  |  |  |  | 4.01 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 2.72 | 2.96 | 3.03 | 2.41 | 2.89 |
-| model_trigger | min -60, max 60 mV |  |  |  |  |  |
+| flag_delay | max 20 ns (stretch) | 2.74 | 3 | 3.06 | 2.42 | 2.9 |
+| model_trigger | min -60, max 60 mV | 1.17 | -0.26 | 13.8 | -3.17 | 23.9 |
 | trigger_mismatch_high | max 5.0 V | 4.59 to 4.63 | 4.68 to 4.72 | 4.65 to 4.71 | 4.45 to 4.5 | 4.51 to 4.57 |
-| trigger_temperature | min -0.1, max 0.1 V | 0.0163 | -0.0156 |  | 0.067 |  |
+| trigger_temperature | min -0.1, max 0.1 V | 0.016 | -0.0155 |  | 0.067 |  |
 | hold | min 3.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
 | hold_max | max 4.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
 | hold_supply | min 3.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
 | hold_supply_max | max 4.75 V | 4.02 | 4.24 | 4.05 | 3.92 | 3.79 |
 | hold_mismatch | min 3.75 V |  |  |  |  |  |
 | hold_mismatch_high | max 4.75 V |  |  |  |  |  |
-| level_speed | max 20 ns | 290 | 328 | 406 | 200 | 255 |
-| edge_peak | max 5 mA | 0.0652 | 0.0746 | 0.0807 | 0.0812 | 1.11 |
-| edge_settle | min -100, max 100 nA | 9.55 | -0.211 | 20 | 6.53 | 3.57 |
-| edge_flag | max 0.1 | 5.22e-08 | 5.98e-09 | 5.59e-07 | 5.57e-08 | 1.15e-05 |
+| level_speed | max 20 ns | 290 | 329 | 407 | 200 | 256 |
+| edge_peak | max 5 mA | 0.0617 | 0.0713 | 0.0812 | 0.0854 | 1.16 |
+| edge_settle | min -100, max 100 nA | 9.55 | -0.21 | 20 | 6.53 | 3.57 |
+| edge_flag | max 0.1 | 5.22e-08 | 6.00e-09 | 5.59e-07 | 5.57e-08 | 1.15e-05 |
 | dc_release_fired | min 4 | 8 | 6 | 8 | 8 | 8 |
 | dc_release_36 | max 100 uA | 0.733 | 0.162 | 1.41 | 1.05 | 4.09 |
 | dc_release_overvoltage | max 100 uA | 0.733 | 0.162 | 1.41 | 1.05 | 4.09 |
-| dc_release_33 | max 100 uA | 0.192 | 0.106 | 0.358 | 0.218 | 1.3 |
+| dc_release_33 | max 100 uA | 0.192 | 0.106 | 0.357 | 0.218 | 1.3 |
 | dc_release_30 | max 100 uA | 0.122 | 0.0655 | 0.162 | 0.146 | 0.543 |
-| dc_release_50ohm | max 100 uA | 0.723 | 0.162 | 1.36 | 1.05 | 4.06 |
-| live_hbm_clamp | max 5.0 V | 4.45 | 4.52 | 4.59 | 4.29 | 4.46 |
-| live_hbm_clamp_mismatch | max 5.0 V | 4.16 to 4.72 | 4.17 to 4.85 | 4.27 to 4.86 | 4.01 to 4.53 | 4.22 to 4.67 |
+| dc_release_50ohm | max 100 uA | 0.722 | 0.162 | 1.36 | 1.05 | 4.06 |
+| live_hbm_clamp | max 5.0 V | 4.43 | 4.5 | 4.54 | 4.28 | 4.45 |
+| live_hbm_clamp_mismatch | max 5.0 V | 4.15 to 4.69 | 4.14 to 4.82 | 4.23 to 4.82 | 4.01 to 4.52 | 4.21 to 4.65 |
 | live_pulse_clamp | max 5.0 V | 5.23 | 5.74 | 5.64 | 5.23 | 5.23 |
-| live_hbm_peak | max 6.5 V (stretch) | 7.9 | 8.12 | 8.22 | 7.52 | 7.68 |
+| live_hbm_peak | max 6.5 V (stretch) | 7.9 | 8.12 | 8.21 | 7.52 | 7.68 |
 <!-- results end -->
 
 The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). Every locked row is met at the five corners, except the hold over mismatch at ff_hot. Rows that are still missed (the level path speed, the live-rail pulses under 1 kV and the hold over mismatch) are listed in signoff/pending with their best figures, and doc/design_notes.md records the attempts on each.
@@ -159,7 +159,7 @@ Run the whole test, as CI does:
 make test
 ```
 
-This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about 20 minutes on 8 cores.
+This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about 45 minutes on 8 cores.
 
 Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samples (MC_SAMPLES) of the trigger and the hold at every corner, the supply edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot, and prints the lowest and highest sample of each figure. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 
