@@ -20,7 +20,7 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, before the hold bench's step cap went to 0.1 us, on the four drawn leaves, extracted, with the kit's sg13g2_inv_1 load from its schematic.
+Figures from the sign-off run of the whole clamp on a clean clone, 2026-12-25, on the four drawn leaves, extracted, with the kit's sg13g2_inv_1 load from its schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -159,7 +159,7 @@ Run the whole test, as CI does:
 make test
 ```
 
-This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about 45 minutes on 8 cores.
+This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about an hour on 8 cores.
 
 Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samples (MC_SAMPLES) of the trigger and the hold at every corner, the supply edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot, and prints the lowest and highest sample of each figure. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 

@@ -103,7 +103,7 @@ These rows are not met in this run. The reason given is the row's entry in signo
 | level_speed | **missed** | 200 to 406 ns to 10 mA for a step to the trigger plus 0.3 V on the drawn leaves (worst ss_hot; 165 to 335 ns on the schematic) against 20 ns; the string current of 0.3 to 0.55 uA at the trigger charges DET and the string nodes; three attempts recorded in doc/design_notes.md reached 101 ns at best |
 | live_pulse_clamp | **missed** | pulses of 250 to 800 V on the live 3.6 V rail leave it at up to 5.74 V at 50 ns on the drawn leaves (ss_cold; 5.45 V on the schematic) against 5.0 V, because the level path is slow (level_speed); the 1 kV pulse is clamped to at most 4.59 V (ss_hot) |
 | live_hbm_peak | **missed** (stretch) | stretch row unmet: 7.52 to 8.22 V peak rail under pulses of 250 V to 1 kV on the live 3.6 V rail on the drawn leaves, worst at ss_hot (limit 6.5 V) |
-| hold_mismatch | **not measured** | unmet and partly unmeasured: on the drawn leaves 5 of 150 sign-off samples stop the solver (4 at ff_cold, 1 at ff_hot); in 100 samples at ff_hot (make mc, schematic) 93 ran, the lowest at 3.66 V and mean less 3 sigma at 3.63 V against 3.75 V, because the MTAIL to MCUT offset moves the hold by about 55 mV per sigma; the hold bench stops the solver in 1 to 7 of 100 samples at every corner as the pair fires or lets go, which needs the flag's sg13_lv buffer (doc/design_notes.md, Solver stops follow the flag's buffer) |
+| hold_mismatch | **not measured** | unmet and partly unmeasured: on the drawn leaves 4 to 7 of 150 sign-off samples stop the solver as the pair fires or lets go, other samples with each deck setting (7 with the 0.1 us step cap: 4 at ff_cold, 2 at ff_hot, 1 at tt); in 100 samples at ff_hot (make mc, schematic) 93 ran, the lowest at 3.66 V and mean less 3 sigma at 3.63 V against 3.75 V, because the MTAIL to MCUT offset moves the hold by about 55 mV per sigma; the hold bench stops the solver in 1 to 7 of 100 samples at every corner as the pair fires or lets go, which needs the flag's sg13_lv buffer (doc/design_notes.md, Solver stops follow the flag's buffer) |
 | hold_mismatch_high | **not measured** | not measured in the same samples as hold_mismatch; in the 93 samples that ran at ff_hot the highest hold is 3.95 V, and where every sample ran, mean plus 3 sigma is at most 4.41 V (ss_cold) |
 
 ## Waveforms

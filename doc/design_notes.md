@@ -269,7 +269,7 @@ On the extracted top, with the larger bootstrap MIM of the flag, the first whole
 | trtol=1 | 3 (three nominal corners of the whole clamp) |
 | 0.1 us step cap | 0 |
 
-The hold bench now caps the step at 0.1 us, which makes it about 1.6 times slower. The hold read the same to 0.1 mV in every run that went through.
+The hold bench now caps the step at 0.1 us, which makes it about 1.6 times slower. The hold read the same to 0.1 mV in every run that went through. In the next clean-clone run the nominal hold ran at every corner of both configurations, and 7 of the 150 mismatch samples stopped, again other ones (4 at ff_cold, 2 at ff_hot, 1 at tt), so the hold mismatch rows stay pending.
 
 ## Datasheet
 
