@@ -11,44 +11,10 @@ proc figure {name value} {
 
 # Data files
 
-proc load {path needed} {
-    if {![file isfile $path]} {fail "no data file $path"}
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header eq ""} {fail "$path is empty"}
-    if {[lindex $header 0] ne "time"} {fail "$path starts with column [lindex $header 0], not time"}
-    foreach name $needed {
-        if {$name ni $header} {fail "$path has no column $name"}
-    }
-    if {[llength $lines] < 3} {fail "$path holds fewer than two samples"}
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
-    # Parse every row
-    set columns [dict create]
-    set number 1
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            fail "$path line $number has [llength $fields] fields, not [llength $header]"
-        }
-        set values {}
-        foreach field $fields {
-            # Tcl reads 010 as octal and accepts nan, so the format is checked before the conversion.
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
-                fail "$path line $number: $field is not a number"
-            }
-            lappend values [scan $field %g]
-        }
-        set time [lindex $values 0]
-        if {$time <= $previous} {fail "$path line $number: time $time does not increase"}
-        set previous $time
-        foreach name $header value $values {
-            dict lappend columns $name $value
-        }
-    }
+proc load {path needed} {
+    if {[catch {read_wrdata $path $needed time} columns]} {fail $columns}
     dict create path $path times [dict get $columns time] columns $columns
 }
 

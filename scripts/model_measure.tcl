@@ -1,40 +1,10 @@
 # Model fit measurements
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 # Read a wrdata table whose first column is the time or the sweep, and check every field
 proc read_table {path needed} {
-    if {![file isfile $path]} {error "no data file $path"}
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header eq ""} {error "$path is empty"}
-    foreach name $needed {
-        if {$name ni $header} {error "$path has no column $name"}
-    }
-    if {[llength $lines] < 3} {error "$path holds fewer than two samples"}
-
-    set columns [dict create]
-    set number 1
-    set previous -Inf
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number has [llength $fields] fields, not [llength $header]"
-        }
-        foreach name $header field $fields {
-            # Check the form first, because Tcl reads nan and octal 010 as numbers
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $field]} {
-                error "$path line $number: $field is not a number"
-            }
-            dict lappend columns $name [scan $field %g]
-        }
-        set first [lindex [dict get $columns [lindex $header 0]] end]
-        if {$first <= $previous} {error "$path line $number: [lindex $header 0] $first does not increase"}
-        set previous $first
-    }
-    dict set columns x [dict get $columns [lindex $header 0]]
-    return $columns
+    read_wrdata $path $needed
 }
 
 # Return the first x where ys passes level on the given edge, or nothing
