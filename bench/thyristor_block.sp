@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 xrdet vdd det vdd rhigh w=0.5u l=720u b=0
 idet det 0 pwl(0 0 10n 0 11n 1u)
 
-* the cut device held fully on
+* both cut devices held fully on
 vcut cut 0 0
+vcutb cutb 0 0
 
 * clamp gate load, the sixteen devices of the clamp
 xm1 vdd gate 0 0 sg13_hv_nmos w=100u l=0.45u ng=10
@@ -29,7 +30,7 @@ xm15 vdd gate 0 0 sg13_hv_nmos w=100u l=0.45u ng=10
 xm16 vdd gate 0 0 sg13_hv_nmos w=100u l=0.45u ng=10
 cwire gate 0 40f
 
-xdut vdd det cut gate 0 thyristor
+xdut vdd det cut cutb gate 0 thyristor
 
 .control
 save v(gate)

@@ -101,7 +101,7 @@ foreach {x bottom} [list $detector_vdd [expr {$dy + 11.555}] $thyristor_vdd [exp
 
 # run DET straight up from the CDET stack to the thyristor's DET track
 # DET is kept 10 um from GATE and crosses no other wire, because its load sets how far a fast supply edge pulls it.
-puts "bilevel_clamp: drawing DET, CUT and GATE"
+puts "bilevel_clamp: drawing DET, CUT, CUTB and GATE"
 set x [expr {$dx + 30.6}]
 rect metal4 [expr {$x - 0.2}] [expr {$dy + 11.555}] [expr {$x + 0.2}] [expr {$ty - 2.8}]
 rect via3 [expr {$x - 0.1}] [expr {$ty - 3.1}] [expr {$x + 0.1}] [expr {$ty - 2.9}]
@@ -109,7 +109,7 @@ rect metal3 [expr {$x - 0.2}] [expr {$ty - 3.2}] [expr {$x + 0.2}] [expr {$ty - 
 name DET metal4 [expr {$x - 0.2}] [expr {$dy + 20.0}] [expr {$x + 0.2}] [expr {$dy + 20.4}]
 
 # run CUT from the end of the detector's CUT strip up to MFB's source
-set x [expr {$dx + 33.8}]
+set x [expr {$dx + 33.545}]
 rect metal3 [expr {$x - 0.2}] [expr {$dy - 14.835}] [expr {$x + 0.2}] [expr {$dy - 14.335}]
 rect via3 [expr {$x - 0.1}] [expr {$dy - 14.735}] [expr {$x + 0.1}] [expr {$dy - 14.535}]
 rect metal4 [expr {$x - 0.2}] [expr {$dy - 14.835}] [expr {$x + 0.2}] [expr {$ty + 1.2}]
@@ -117,6 +117,14 @@ rect via2 [expr {$x - 0.1}] [expr {$ty + 0.9}] [expr {$x + 0.1}] [expr {$ty + 1.
 rect metal3 [expr {$x - 0.2}] [expr {$ty + 0.8}] [expr {$x + 0.2}] [expr {$ty + 1.2}]
 rect via3 [expr {$x - 0.1}] [expr {$ty + 0.9}] [expr {$x + 0.1}] [expr {$ty + 1.1}]
 name CUT metal4 [expr {$x - 0.2}] [expr {$dy + 20.0}] [expr {$x + 0.2}] [expr {$dy + 20.4}]
+
+# run CUTB from the end of the detector's CUTB strip under the CUT riser, then up to the thyristor's CUTB run
+set x [expr {$tx + 24.3}]
+set y [expr {$dy - 13.835}]
+rect metal3 [expr {$dx + 33.4}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$ty - 17.1}]
+name CUTB metal4 [expr {$x - 0.2}] [expr {$dy + 20.0}] [expr {$x + 0.2}] [expr {$dy + 20.4}]
 
 # run GATE from the CG top plate on TopMetal1 and drop it onto the clamp's spine
 # GATE leaves through the plate itself, which extracts 5 fF lighter than a Metal4 run under the plate.

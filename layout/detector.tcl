@@ -57,8 +57,8 @@ foreach {name y} $rows {
     device sg13_hv_pmos {w 0.5 l 11 nf 1 m 1 guard 1} $column $y $flip
 }
 
-# Place the mirror, D C C C T C C C D in one p+ ring
-device sg13_hv_nmos {w 2 l 1 nf 9 m 1 guard 1 doverlap 0} $column $mirror_y
+# Place the mirror, D C B T B C D in one p+ ring
+device sg13_hv_nmos {w 2 l 1 nf 7 m 1 guard 1 doverlap 0} $column $mirror_y
 
 # Place CDET
 device cap_cmim {w 6.3 l 6.3} $column $cap_y
@@ -120,13 +120,18 @@ rect metal5 3.7 [expr {$cap_y - 0.3}] 6.8 [expr {$cap_y + 0.3}]
 via {via3 via4} 6.6 $cap_y
 
 # Run TAP from the drain of xp2 down to the mirror gates
+# The jog to x = 4 keeps the gate bar off the right dummy's gate, which is tied to VSS.
 set bar_low [expr {$mirror_y + 1.185}]
 set bar_high [expr {$mirror_y + 1.445}]
+set jog_low [expr {$mirror_y + 1.7}]
+set jog_high [expr {$mirror_y + 2.1}]
 rect metal2 5.79 [expr {$y2 - 0.22}] 6.8 [expr {$y2 + 0.22}]
 via via2 6.6 $y2
-rect metal3 6.4 $bar_low 6.8 [expr {$y2 + 0.2}]
-rect metal2 -6.06 $bar_low 6.8 $bar_high
-rect via2 6.5 [expr {$bar_low + 0.03}] 6.7 [expr {$bar_high - 0.03}]
+rect metal3 6.4 $jog_low 6.8 [expr {$y2 + 0.2}]
+rect metal3 3.8 $jog_low 6.8 $jog_high
+rect metal3 3.8 $bar_low 4.2 $jog_high
+rect metal2 -4.17 $bar_low 4.2 $bar_high
+rect via2 3.9 [expr {$bar_low + 0.03}] 4.1 [expr {$bar_high - 0.03}]
 
 # Run VDD through the string dummies up to the top plate of CDET
 rect metal3 -5.79 [expr {$bottom_y - 0.2}] -5.39 [expr {$cap_y + 0.2}]
@@ -142,23 +147,33 @@ rect metal3 -0.89 0.24 -0.49 1.475
 rect via2 -0.79 1.215 -0.59 1.415
 
 # Collect the mirror sources on VSS and the MCUT drains on CUT
-rect metal3 -8.35 -0.9 10.0 -0.6
-rect metal3 -5.08 -0.35 10.0 -0.05
-foreach strip {-8.25 -6.87 -6.36 -3.09 -2.58 0.69 1.2 4.47 4.98 6.87 8.25} {
+rect metal3 -6.46 -0.9 10.0 -0.6
+rect metal3 -3.19 -0.35 10.0 -0.05
+foreach strip {-6.36 -4.98 -4.47 -1.2 0.69 1.2 4.47 4.98 6.36} {
     rect via2 [expr {$strip - 0.1}] -0.85 [expr {$strip + 0.1}] -0.65
 }
-foreach strip {-4.98 -4.47 -1.2 2.58 3.09 6.36} {
+foreach strip {-3.09 3.09} {
     rect via2 [expr {$strip - 0.1}] -0.3 [expr {$strip + 0.1}] -0.1
 }
 
+# Collect the MCUTB drains on CUTB, over the TAP strap in metal4
+foreach strip {-2.58 2.58} {
+    rect via2 [expr {$strip - 0.1}] 0.55 [expr {$strip + 0.1}] 0.75
+    rect metal3 [expr {$strip - 0.2}] 0.45 [expr {$strip + 0.2}] 0.85
+    rect via3 [expr {$strip - 0.1}] 0.55 [expr {$strip + 0.1}] 0.75
+}
+rect metal4 -2.78 0.45 2.78 0.85
+rect metal3 2.38 0.45 10.0 0.85
+
 # Tie the mirror dummies and the ring to VSS in metal1
-rect metal1 -8.84 -0.2 -8.1 0.2
-rect metal1 8.1 -0.2 8.84 0.2
-rect metal1 -7.8 -1.67 -7.32 -1.115
-rect metal1 7.32 -1.67 7.8 -1.115
+rect metal1 -6.95 -0.2 -6.21 0.2
+rect metal1 6.21 -0.2 6.95 0.2
+rect metal1 -5.91 -1.67 -5.43 -1.115
+rect metal1 5.43 -1.67 5.91 -1.115
 
 # Label the ports
 pin CUT metal3 9.4 -0.35 10.0 -0.05
+pin CUTB metal3 9.4 0.45 10.0 0.85
 pin VSS metal3 9.4 -0.9 10.0 -0.6
 origin $column 0
 pin VDD metal3 -5.79 [expr {$top_y + 0.8}] -5.39 [expr {$top_y + 1.2}]

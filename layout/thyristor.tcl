@@ -36,7 +36,9 @@ load thyristor -silent
 box values 0 0 0 0
 
 # set the device centres along one row, with the VDD wells abutted
-set rboost_x 0.0
+# RBOOST is centred so that its well ring keeps its right edge for any segment count
+set rboost_segments 14
+set rboost_x [expr {(16 - $rboost_segments) * 0.49}]
 set mboost_x 11.865
 set mp_x 16.5
 set pair_x 21.5
@@ -49,25 +51,33 @@ set gate_y 2.0
 set boost_y -1.0
 set det_y -3.0
 
-# place RBOOST as sixteen 25 um segments over a VDD n-well, then the PMOS
+# place RBOOST as fourteen 25 um segments over a VDD n-well, then the PMOS
 # Straight segments strapped in series, because the kit's deck refuses the generator's meander.
 puts "thyristor: placing devices"
-device rhigh {w 0.5 l 25 nx 16 m 1 bar 0 guard 1 n_guard 1 vias 0} $rboost_x 0
+device rhigh [list w 0.5 l 25 nx $rboost_segments m 1 bar 0 guard 1 n_guard 1 vias 0] $rboost_x 0
 device sg13_hv_pmos {w 10 l 0.45 nf 4 m 1 guard 1} $mboost_x 0
 device sg13_hv_pmos {w 10 l 0.45 nf 1 m 1 guard 1} $mp_x 0
 
-# place MFB and MFBB as two fingers around the shared CUT strip, then RG
-device sg13_hv_nmos {w 8 l 1 nf 2 m 1 guard 1} $pair_x 0
+# place MFB and MFBB as two fingers with their own sources on CUT and CUTB, then RG
+device sg13_hv_nmos {w 8 l 1 nf 2 m 1 guard 1 doverlap 0} $pair_x 0
 device rppd {w 1 l 20 m 1 bar 0 guard 1} $rg_x 0
 
 # The generator stops at 30 um a side, while MIM.g allows 5625 um2, so its limit is raised to draw 32 um.
 device cap_cmim {w 32 l 32 wmax 32 lmax 32} $cg_x 0
 
+# place CKICK under CG and RKICK beside it, below the row
+set kick_x 35.855
+set kick_y -28.1
+set rkick_x 53.855
+set rkick_y -24.8
+device cap_cmim {w 20 l 20} $kick_x $kick_y
+device rhigh {w 0.5 l 10 nx 10 m 1 bar 0 guard 1 vias 0} $rkick_x $rkick_y
+
 # strap the RBOOST segments in series
 puts "thyristor: wiring"
 set pitch 0.98
-set first [expr {$rboost_x - 7.35}]
-for {set index 0} {$index < 15} {incr index} {
+set first [expr {$rboost_x - ($rboost_segments - 1) * $pitch / 2.0}]
+for {set index 0} {$index < $rboost_segments - 1} {incr index} {
     set left [expr {$first + $index * $pitch - 0.23}]
     set right [expr {$first + ($index + 1) * $pitch + 0.23}]
     if {$index % 2 == 0} {
@@ -81,12 +91,12 @@ for {set index 0} {$index < 15} {incr index} {
 rect metal1 [expr {$first - 0.23}] -13.5 [expr {$first + 0.23}] -12.7
 
 # join the VDD rings and tie MP's source to its ring
-rect metal1 [expr {$rboost_x + 8.5}] -0.15 [expr {$mboost_x - 2.2}] 0.15
+rect metal1 [expr {$rboost_x + $rboost_segments * 0.49 + 0.66}] -0.15 [expr {$mboost_x - 2.2}] 0.15
 rect metal1 [expr {$mboost_x + 2.2}] -0.15 [expr {$mp_x - 0.95}] 0.15
 rect metal1 [expr {$mp_x + 0.5}] -0.15 [expr {$mp_x + 0.9}] 0.15
 
 # join the VSS rings and tie RG's lower end to its ring
-rect metal1 [expr {$pair_x + 1.92}] -0.15 [expr {$rg_x - 1.09}] 0.15
+rect metal1 [expr {$pair_x + 2.1}] -0.15 [expr {$rg_x - 1.09}] 0.15
 rect metal1 [expr {$rg_x - 0.48}] -10.95 [expr {$rg_x + 0.48}] -10.3
 
 # extend the MBOOST gate contacts past the ring and join them in a comb on both sides
@@ -116,10 +126,10 @@ foreach x [list [expr {$mboost_x - 1.66}] $mboost_x [expr {$mboost_x + 1.66}] [e
 }
 
 # take the MFB and MFBB gates down to the GATE track
-foreach x [list [expr {$pair_x - 0.69}] [expr {$pair_x + 0.69}]] {
+foreach x [list [expr {$pair_x - 0.945}] [expr {$pair_x + 0.945}]] {
     rect via2 [expr {$x - 0.1}] 4.12 [expr {$x + 0.1}] 4.32
 }
-rect metal3 [expr {$pair_x - 1.08}] 4.02 [expr {$pair_x + 1.08}] 4.42
+rect metal3 [expr {$pair_x - 1.335}] 4.02 [expr {$pair_x + 1.335}] 4.42
 rect metal3 [expr {$pair_x + 0.49}] [expr {$gate_y - 0.2}] [expr {$pair_x + 0.89}] 4.42
 
 # join the upper end of RG to the GATE track
@@ -133,19 +143,19 @@ via via4 metal4 metal5 $stack_x $gate_y
 via via3 metal3 metal4 $stack_x $gate_y
 
 # run the BOOST track from the RBOOST end to the MBOOST gates and the MFBB drain
-set tail [expr {$first + 15 * $pitch}]
+set tail [expr {$first + ($rboost_segments - 1) * $pitch}]
 rect metal1 [expr {$tail - 0.2}] -12.98 [expr {$tail + 0.2}] -12.58
 rect via1 [expr {$tail - 0.1}] -12.88 [expr {$tail + 0.1}] -12.68
 via via2 metal2 metal3 $tail -12.78
 rect metal3 [expr {$tail - 0.2}] -12.98 [expr {$tail + 0.2}] [expr {$boost_y + 0.2}]
-rect metal3 [expr {$tail - 0.2}] [expr {$boost_y - 0.2}] [expr {$pair_x + 1.58}] [expr {$boost_y + 0.2}]
+rect metal3 [expr {$tail - 0.2}] [expr {$boost_y - 0.2}] [expr {$pair_x + 1.835}] [expr {$boost_y + 0.2}]
 rect via2 [expr {$mboost_x - 0.1}] -6.0 [expr {$mboost_x + 0.1}] -5.8
 rect metal3 [expr {$mboost_x - 0.2}] -6.1 [expr {$mboost_x + 0.2}] $boost_y
-rect via2 [expr {$pair_x + 1.28}] [expr {$boost_y - 0.1}] [expr {$pair_x + 1.48}] [expr {$boost_y + 0.1}]
+rect via2 [expr {$pair_x + 1.535}] [expr {$boost_y - 0.1}] [expr {$pair_x + 1.735}] [expr {$boost_y + 0.1}]
 
 # run the DET track from the MFB drain to the MP gate
-rect metal3 [expr {$mp_x - 0.2}] [expr {$det_y - 0.2}] [expr {$pair_x - 1.18}] [expr {$det_y + 0.2}]
-rect via2 [expr {$pair_x - 1.48}] [expr {$det_y - 0.1}] [expr {$pair_x - 1.28}] [expr {$det_y + 0.1}]
+rect metal3 [expr {$mp_x - 0.2}] [expr {$det_y - 0.2}] [expr {$pair_x - 1.435}] [expr {$det_y + 0.2}]
+rect via2 [expr {$pair_x - 1.735}] [expr {$det_y - 0.1}] [expr {$pair_x - 1.535}] [expr {$det_y + 0.1}]
 rect via2 [expr {$mp_x - 0.1}] -6.0 [expr {$mp_x + 0.1}] -5.8
 rect metal3 [expr {$mp_x - 0.2}] -6.1 [expr {$mp_x + 0.2}] $det_y
 
@@ -158,11 +168,57 @@ via via3 metal3 metal4 $vss_x $vss_y
 via via4 metal4 metal5 $vss_x $vss_y
 rect metal5 $vss_x [expr {$vss_y - 0.2}] [expr {$cg_x - 16.5}] [expr {$vss_y + 0.2}]
 
+# strap the RKICK segments in series, leaving both ends on top
+for {set index 0} {$index < 9} {incr index} {
+    set left [expr {$rkick_x - 4.41 + $index * $pitch - 0.23}]
+    set right [expr {$rkick_x - 4.41 + ($index + 1) * $pitch + 0.23}]
+    if {$index % 2 == 0} {
+        rect metal1 $left [expr {$rkick_y - 5.36}] $right [expr {$rkick_y - 5.2}]
+    } else {
+        rect metal1 $left [expr {$rkick_y + 5.2}] $right [expr {$rkick_y + 5.36}]
+    }
+}
+
+# stack each RKICK end up to metal4
+set head_y [expr {$rkick_y + 5.28}]
+set kick_end [expr {$rkick_x - 4.41}]
+set cutb_end [expr {$rkick_x + 4.41}]
+foreach x [list $kick_end $cutb_end] {
+    rect metal1 [expr {$x - 0.2}] [expr {$head_y - 0.2}] [expr {$x + 0.2}] [expr {$head_y + 0.2}]
+    via via1 metal1 metal2 $x $head_y
+    via via2 metal2 metal3 $x $head_y
+    via via3 metal3 metal4 $x $head_y
+}
+
+# bring KICK from the RKICK end onto the CKICK top plate in TopMetal1
+via via4 metal4 metal5 $kick_end $head_y
+rect via5 [expr {$kick_end - 0.31}] [expr {$head_y - 0.31}] [expr {$kick_end + 0.31}] [expr {$head_y + 0.31}]
+rect metal6 [expr {$kick_x + 9.15}] [expr {$head_y - 0.82}] [expr {$kick_end + 0.73}] [expr {$head_y + 0.82}]
+
+# run CUTB from the MFBB source to the far RKICK end in metal4
+rect via2 [expr {$pair_x + 0.155}] -0.1 [expr {$pair_x + 0.355}] 0.1
+rect metal3 [expr {$pair_x + 0.155}] -0.2 24.5 0.2
+rect via3 24.2 -0.1 24.4 0.1
+rect metal4 24.1 -17.3 24.5 0.2
+rect metal4 24.1 -17.3 [expr {$cutb_end + 0.2}] -16.9
+rect metal4 [expr {$cutb_end - 0.2}] [expr {$head_y - 0.2}] [expr {$cutb_end + 0.2}] -16.9
+
+# tie the RKICK ring and the CKICK bottom plate to the CG bottom plate
+set ring_x [expr {$rkick_x - 5.22}]
+rect metal1 [expr {$ring_x - 0.2}] [expr {$rkick_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$rkick_y + 0.2}]
+via via1 metal1 metal2 $ring_x $rkick_y
+via via2 metal2 metal3 $ring_x $rkick_y
+via via3 metal3 metal4 $ring_x $rkick_y
+via via4 metal4 metal5 $ring_x $rkick_y
+rect metal5 [expr {$kick_x + 10.0}] [expr {$rkick_y - 0.2}] [expr {$ring_x + 0.2}] [expr {$rkick_y + 0.2}]
+rect metal5 [expr {$kick_x - 2.0}] [expr {$kick_y + 10.4}] [expr {$kick_x + 2.0}] -16.2
+
 # label the ports on the Metal2 strips
 puts "thyristor: labelling ports"
 pin VDD metal2 [expr {$mp_x + 0.315}] -4.5 [expr {$mp_x + 0.515}] -3.5
-pin DET metal2 [expr {$pair_x - 1.48}] 0.5 [expr {$pair_x - 1.28}] 1.5
-pin CUT metal2 [expr {$pair_x - 0.1}] 0.5 [expr {$pair_x + 0.1}] 1.5
+pin DET metal2 [expr {$pair_x - 1.735}] 0.5 [expr {$pair_x - 1.535}] 1.5
+pin CUT metal2 [expr {$pair_x - 0.355}] 0.5 [expr {$pair_x - 0.155}] 1.5
+pin CUTB metal2 [expr {$pair_x + 0.155}] 0.5 [expr {$pair_x + 0.355}] 1.5
 pin GATE metal2 [expr {$mp_x - 0.515}] -4.5 [expr {$mp_x - 0.315}] -3.5
 pin VSS metal2 [expr {$vss_x - 0.2}] [expr {$vss_y - 0.2}] [expr {$vss_x + 0.2}] [expr {$vss_y + 0.2}]
 

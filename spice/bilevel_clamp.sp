@@ -4,7 +4,7 @@
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
 
-xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
+xwiring VDD VSS VDDL EOS_FLAG DET CUT CUTB MID GATE bilevel_clamp_wiring
 
 * wire estimates
 * DET runs short and over VDD metal, GATE spans the finger array
@@ -12,6 +12,7 @@ xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
 xwdet_up VDD DET cparasitic c=2f
 xwdet_dn DET VSS cparasitic c=1f
 xwcut CUT VSS cparasitic c=3.5f
+xwcutb CUTB VSS cparasitic c=3.5f
 xwgate GATE VSS cparasitic c=40f
 
 * string well junctions to the substrate, about 15 fF each

@@ -5,5 +5,5 @@
 .include bilevel_clamp_wiring.sp
 
 .subckt bilevel_clamp VDD VSS VDDL EOS_FLAG
-xwiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE bilevel_clamp_wiring
+xwiring VDD VSS VDDL EOS_FLAG DET CUT CUTB MID GATE bilevel_clamp_wiring
 .ends bilevel_clamp

@@ -1,6 +1,6 @@
 * detector
 
-.subckt detector VDD DET CUT MID VSS
+.subckt detector VDD DET CUT CUTB MID VSS
 
 * sense resistor, about 2.3 Mohm, drawn over an n-well tied to VDD
 * about 0.33 uA through it opens MP, and the well puts its capacitance on VDD
@@ -17,10 +17,15 @@ xp2 TAP TAP MID MID sg13_hv_pmos w=0.5u l=11u ng=1
 * a diode adds only tens of mV per decade of string current, which keeps the detector steep
 xmtail TAP TAP VSS VSS sg13_hv_nmos w=2u l=1u ng=1
 
-* cut device, six MTAIL units, drawn with MTAIL as one common-centroid mirror
-* MFB and MFBB in the thyristor return through it
-* the pair lets go once the mirrored string current falls, so the ratio sets the hold, 3.68 V at 8 times and 3.80 V at 6 times at ff_hot
-xmcut CUT TAP VSS VSS sg13_hv_nmos w=12u l=1u ng=6
+* cut of MFB, twice the string current
+* the pair lets go once the mirrored string current falls, so this ratio sets the hold
+* twice holds 3.77 V at fast MOS, 125 C with typical rhigh, where the former six times shared with MFBB held 3.55 V
+xmcut CUT TAP VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+
+* cut of MFBB, also twice the string current
+* resets CKICK between events, and costs the hold only 17 mV against once the string current
+* MCUT, MTAIL and MCUTB are drawn as one common-centroid row
+xmcutb CUTB TAP VSS VSS sg13_hv_nmos w=4u l=1u ng=2
 
 * DET bootstrap to VDD, about 60 fF
 * swamps the well junctions, so DET follows a 10 ns supply edge within a few hundred mV

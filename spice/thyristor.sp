@@ -1,6 +1,6 @@
 * thyristor delay stage
 
-.subckt thyristor VDD DET CUT GATE VSS
+.subckt thyristor VDD DET CUT CUTB GATE VSS
 
 * pull-up, one 10 um finger
 * wider leaks more at ff_hot, where DET sits about 0.5 V below VDD at 3.6 V
@@ -20,11 +20,18 @@ xmfb DET GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
 
 * boost pull-up, four 10 um fingers
 * its gate rests exactly at VDD, so it adds no standby leakage
-* 400 um of rhigh lets MFBB's share of the cut current pull BOOST down under an HBM pulse, while 600 um holds the pair on at 3.6 V
+* 350 um of rhigh, because the kick pulls BOOST down under an HBM pulse and a shorter RBOOST raises the hold
 xmboost GATE BOOST VDD VDD sg13_hv_pmos w=40u l=0.45u ng=4
-xrboost VDD BOOST VDD rhigh w=0.5u l=400u b=0
+xrboost VDD BOOST VDD rhigh w=0.5u l=350u b=0
 
-* boost pull-down, shares the cut device with MFB
-xmfbb BOOST GATE CUT VSS sg13_hv_nmos w=8u l=1u ng=1
+* boost pull-down into its own cut
+xmfbb BOOST GATE CUTB VSS sg13_hv_nmos w=8u l=1u ng=1
+
+* boost kick, about 0.6 pF behind about 270 kohm
+* CKICK takes MFBB's current for a few hundred ns after firing, so MBOOST holds GATE near VDD through an HBM pulse
+* the kick then ends and the DC cut alone sets the hold, so a weaker mirror releases on a live supply
+* RKICK damps the kick: straight onto CUT the pair relaxed at about 60 kHz on a supply above the trigger
+xrkick CUTB KICK VSS rhigh w=0.5u l=100u b=0
+xckick KICK VSS cap_cmim w=20u l=20u
 
 .ends thyristor

@@ -6,16 +6,17 @@
 * rail swept from 0 to 5.5 V, the detector's own supply current sensed
 vsup vdd 0 0
 vsense vdd vdd_det 0
-xdut vdd_det det cut mid 0 detector
+xdut vdd_det det cut cutb mid 0 detector
 
-* thyristor stage as the load on DET and CUT, its GATE held at VSS as in the off state
-xthy vdd det cut gate 0 thyristor
+* thyristor stage as the load on DET, CUT and CUTB, its GATE held at VSS as in the off state
+xthy vdd det cut cutb gate 0 thyristor
 vgate gate 0 0
 
 * wire and well loads of the top cell
 xwdet_up vdd det cparasitic c=2f
 xwdet_dn det 0 cparasitic c=1f
 xwcut cut 0 cparasitic c=1f
+xwcutb cutb 0 cparasitic c=1f
 xwell_det det 0 cparasitic c=15f
 xwell_mid mid 0 cparasitic c=15f
 

@@ -11,8 +11,8 @@ vsense_thy vdd vdd_thy 0
 vsense_clamp vdd vdd_clamp 0
 
 * blocks wired as in the top cell, with its wire and well loads
-xdet vdd_det det cut mid 0 detector
-xthy vdd_thy det cut gate 0 thyristor
+xdet vdd_det det cut cutb mid 0 detector
+xthy vdd_thy det cut cutb gate 0 thyristor
 xclamp vdd_clamp gate 0 clamp
 vcore vddl 0 {vddl}
 xflag gate vddl flag 0 flag
@@ -21,6 +21,7 @@ cflag flag 0 20f
 xwdet_up vdd det cparasitic c=2f
 xwdet_dn det 0 cparasitic c=1f
 xwcut cut 0 cparasitic c=1f
+xwcutb cutb 0 cparasitic c=1f
 xwgate gate 0 cparasitic c=40f
 xwell_det det 0 cparasitic c=15f
 xwell_mid mid 0 cparasitic c=15f

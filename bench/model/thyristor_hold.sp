@@ -10,16 +10,17 @@ rsrc src vdd 0.1
 crail vdd 0 100p
 vsense vdd vdd_pin 0
 
-* detector as its 720 um sense resistor, a string current and the MTAIL to MCUT mirror
+* detector as its 720 um sense resistor, a string current and the MTAIL mirror into MCUT and MCUTB
 * fire the pair at 1 uA, then lower the string current at 0.5 nA/us until it lets go
 xrdet vdd_pin det vdd_pin rhigh w=0.5u l=720u b=0
 istring det string pwl(0 0 20u 1.0u 50u 1.0u 2.05m 0)
 vstring string tap 0
 xmtail tap tap 0 0 sg13_hv_nmos w=2u l=1u ng=1
-xmcut cut tap 0 0 sg13_hv_nmos w=12u l=1u ng=6
+xmcut cut tap 0 0 sg13_hv_nmos w=4u l=1u ng=2
+xmcutb cutb tap 0 0 sg13_hv_nmos w=4u l=1u ng=2
 
 * pair, clamp and flag as in the top cell
-xthy vdd_pin det cut gate 0 thyristor
+xthy vdd_pin det cut cutb gate 0 thyristor
 xclamp vdd_pin gate 0 clamp
 cgate gate 0 40f
 vcore core 0 {vddl}
