@@ -147,7 +147,7 @@ mc: lvs
 	grep -E '^[a-z_]+ [a-z_]+ mismatch:' $$log || { echo "mc: no mismatch line found in $$log"; exit 1; }
 	grep -qE '^row .*(missed|not measured)' $$log && { echo "mc: rows missed, see $$log"; exit 1; } || echo "mc: no row missed"
 
-CELLS ?= detector thyristor clamp flag
+CELLS ?= detector thyristor clamp flag reverse_diode
 TOP ?= bilevel_clamp
 MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -177,16 +177,29 @@ layout_png: layout
 	done
 
 # Match each drawn cell against its schematic, and write its netlist with the resistor bodies
+# Magic finds no device in the kit's ESD diodes, so a cell that holds one is extracted for its wiring
+# against a copy of its schematic without them (build/wires), they are put back into its netlist,
+# and the kit's KLayout deck matches the whole cell through signoff run.
 lvs: layout
-	@for cell in $(CELLS); do
+	@match_by_deck() {
+		signoff run $$1 --only lvs,pex --out build/gds/$$2.deck </dev/null 2>&1 | tee -a build/gds/$$2.lvs.log
+		grep -q '^PASS  lvs' build/gds/$$2.lvs.log && grep -q '^PASS  pex' build/gds/$$2.lvs.log
+	}
+	tclsh scripts/esd_devices.tcl strip spice build/wires || { echo "lvs: copying the schematics without ESD devices failed"; exit 1; }
+	for cell in $(CELLS); do
 		echo "lvs: $$cell"
 		own=$$(grep -c '^netlist = ' signoff/$$cell.toml)
-		signoff extract signoff/$$cell.toml $$cell $$([ $$own -gt 0 ] && echo -D netlist=) </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
+		esd=$$(cmp -s spice/$$cell.sp build/wires/$$cell.sp || echo yes)
+		signoff extract signoff/$$cell.toml $$cell $$([ $$own -gt 0 ] && echo -D netlist=) $${esd:+-D schematic=build/wires/$$cell.sp} </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
 		[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: $$cell does not match its schematic"; exit 1; }
-		echo "lvs: $$cell matches spice/$$cell.sp"
 		if [ $$own -gt 0 ]; then
 			tclsh scripts/pex_netlist.tcl build/extracted/$$cell.spice build/pex/$$cell.spice || { echo "lvs: netlist of $$cell failed"; exit 1; }
 		fi
+		if [ -n "$$esd" ]; then
+			tclsh scripts/esd_devices.tcl add spice/$$cell.sp build/pex/$$cell.spice build/pex/$$cell.spice || { echo "lvs: ESD devices of $$cell failed"; exit 1; }
+			match_by_deck signoff/$$cell.toml $$cell || { echo "lvs: $$cell does not match its schematic in the kit's deck"; exit 1; }
+		fi
+		echo "lvs: $$cell matches spice/$$cell.sp"
 	done
 	# Extract the clamp again with capacitance only, and merge its fingers for the whole clamp's benches
 	echo "lvs: clamp with capacitance only"
@@ -194,14 +207,21 @@ lvs: layout
 	[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: clamp does not match its schematic"; exit 1; }
 	tclsh scripts/pex_netlist.tcl build/extracted/clamp.spice build/pex/clamp.spice || { echo "lvs: netlist of clamp failed"; exit 1; }
 
-	# Match the top, then add the string wells' junctions to its netlist
+	# Match the top, then add the string wells' junctions and the leaves' ESD devices to its netlist
+	esd_cells=$$(for cell in $(CELLS); do cmp -s spice/$$cell.sp build/wires/$$cell.sp || echo $$cell; done)
 	for cell in $(TOP); do
 		echo "lvs: $$cell"
-		signoff extract signoff/$${cell}_top.toml $$cell -D netlist= </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
+		signoff extract signoff/$${cell}_top.toml $$cell -D netlist= -D schematic=build/wires/$${cell}_top.sp </dev/null 2>&1 | tee build/gds/$$cell.lvs.log
 		[ $${PIPESTATUS[0]} -eq 0 ] || { echo "lvs: $$cell does not match spice/$${cell}_top.sp"; exit 1; }
-		echo "lvs: $$cell matches spice/$${cell}_top.sp"
 		tclsh scripts/pex_netlist.tcl build/extracted/$$cell.spice build/pex/$$cell.body.spice || { echo "lvs: netlist of $$cell failed"; exit 1; }
 		tclsh scripts/well_junctions.tcl build/gds/$$cell.gds build/pex/$$cell.body.spice build/pex/$$cell.spice || { echo "lvs: well junctions of $$cell failed"; exit 1; }
+		if [ -n "$$esd_cells" ]; then
+			for leaf in $$esd_cells; do
+				tclsh scripts/esd_devices.tcl add spice/$$leaf.sp build/pex/$$cell.spice build/pex/$$cell.spice || { echo "lvs: ESD devices of $$leaf in $$cell failed"; exit 1; }
+			done
+			match_by_deck signoff/$${cell}_top.toml $$cell || { echo "lvs: $$cell does not match spice/$${cell}_top.sp in the kit's deck"; exit 1; }
+		fi
+		echo "lvs: $$cell matches spice/$${cell}_top.sp"
 	done
 
 # Run each cell's bench on the extracted and the schematic netlists at one corner

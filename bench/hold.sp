@@ -14,10 +14,11 @@ crail vdd 0 100p
 
 * core supplies with their rail capacitance, and the flag loads
 * give each clamp its own core supply, because a shared VDDL couples one flag stage's release into the other and stops the solver
-vcore core 0 {vddl}
+* bring both up in the first microsecond, as the trigger bench does
+vcore core 0 pwl(0 0 1u {vddl})
 rcore core vddl 10
 ccore vddl 0 100p
-vcore_sup core_sup 0 {vddl}
+vcore_sup core_sup 0 pwl(0 0 1u {vddl})
 rcore_sup core_sup vddl_sup 10
 ccore_sup vddl_sup 0 100p
 * sense the supply current of the IP

@@ -9,7 +9,10 @@ rsrc src vdd 0.1
 crail vdd 0 100p
 
 * core supply with its rail capacitance, and the flag load
-vcore core 0 {vddl}
+* bring the core supply up in the first microsecond, so the operating point has every node at 0 V
+* With the core supply already up, the reverse diode's first guess at its junction sent that
+* operating point to nan at ss_cold.
+vcore core 0 pwl(0 0 1u {vddl})
 rcore core vddl 10
 ccore vddl 0 100p
 * sense the supply current of the IP

@@ -31,7 +31,7 @@ proc name {net layer x1 y1 x2 y2} {
 # read the leaves as drawn
 # Read-only cells keep the resistor layers that scripts/resistor_layers.py added to each GDS.
 gds readonly true
-foreach leaf {detector thyristor clamp flag} {
+foreach leaf {detector thyristor clamp flag reverse_diode} {
     if {![file exists build/gds/$leaf.gds]} {
         puts stderr "bilevel_clamp: build/gds/$leaf.gds is missing, run make layout first"
         exit 1
@@ -49,10 +49,11 @@ set detector {13.845 23.5}
 set thyristor {26.145 58.6}
 set clamp {97.515 13.8}
 set flag {78.0 15.0}
+set reverse_diode {155.6 0.0}
 
 # place the leaves
 puts "bilevel_clamp: placing leaves"
-foreach leaf {detector thyristor clamp flag} {
+foreach leaf {detector thyristor clamp flag reverse_diode} {
     lassign [set $leaf] x y
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $leaf child 0 0 parent ${x}um ${y}um
@@ -61,9 +62,10 @@ lassign $detector dx dy
 lassign $thyristor tx ty
 lassign $clamp cx cy
 lassign $flag fx fy
+lassign $reverse_diode rx ry
 
 # set the rails and the clamp's bus bars
-set width 153.585
+set width 193.65
 set vss_top 6.0
 set vdd_bottom 76.2
 set vdd_top 82.2
@@ -79,6 +81,13 @@ pin VSS metal5 0 0 $width $vss_top
 # draw VDD along the top and down over the clamp's VDD bar for its whole length
 pin VDD metal5 0 $vdd_bottom $width $vdd_top
 rect metal5 $bar_left $vdd_bar_bottom $bar_right $vdd_bottom
+
+# lay the reverse diode's VSS bar on the rail and raise its VDD bar to the VDD rail
+# Two 18 um straps carry the 0.67 A, which needs 27 um at 25 mA/um, because Metal5 over 30 um
+# wide needs slits (Slt.c.M5). The 1 um gap keeps the wide-metal spacing (M5.f).
+foreach {x1 x2} {0 18.0 19.05 37.05} {
+    rect metal5 [expr {$rx + $x1}] [expr {$ry + 14.11}] [expr {$rx + $x2}] $vdd_bottom
+}
 
 # tie the thyristor's VSS plate to the rail
 rect metal5 60.0 $vss_top 64.0 [expr {$ty - 16.0}]

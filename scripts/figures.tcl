@@ -220,6 +220,22 @@ proc hbm {} {
     figure ripple_v [expr {[maximum $rail 50e-9 100e-9] - [minimum $rail 50e-9 100e-9]}]
 }
 
+# VSS is the bench's ground, so vgate is GATE less VSS
+proc hbm_negative {} {
+    set rail [column vrail]
+    set gate [column vgate]
+    set det [lmap node [column vdet] supply $rail {expr {$node - $supply}}]
+    figure vrail_50ns_v [value_at $rail 50e-9]
+
+    # Take the extremes over the whole run, which must outlast the pulse
+    clamp 130e-9
+    figure vrail_min_v [minimum $rail [run_start] [run_end]]
+    figure det_vdd_max_v [maximum $det [run_start] [run_end]]
+    figure det_vdd_min_v [minimum $det [run_start] [run_end]]
+    figure gate_vss_max_v [maximum $gate [run_start] [run_end]]
+    figure gate_vss_min_v [minimum $gate [run_start] [run_end]]
+}
+
 proc release {} {
     set start 1e-6
     set live [expr {$start + 50e-9}]
@@ -411,6 +427,7 @@ bench trigger      {trigger {vrail iclamp}} trigger
 bench trigger_temp {trigger_temp_cold {vrail iclamp} trigger_temp_hot {vrail iclamp}} trigger_temp
 bench hold         {hold {vrail iclamp} hold_supply {vrail iclamp}} hold
 bench hbm          {hbm {vrail vgate iclamp}} hbm
+bench hbm_negative {hbm_negative {vrail vdet vgate}} hbm_negative
 bench release {
     release_250           {vrail iclamp}
     release_400           {vrail iclamp}

@@ -4,10 +4,12 @@
 .include thyristor.sp
 .include clamp.sp
 .include flag.sp
+.include reverse_diode.sp
 
 .subckt bilevel_clamp_wiring VDD VSS VDDL EOS_FLAG DET CUT MID GATE
 xdet VDD DET CUT MID VSS detector
 xthy VDD DET CUT GATE VSS thyristor
 xclamp VDD GATE VSS clamp
 xflag GATE VDDL EOS_FLAG VSS flag
+xrev VDD VSS reverse_diode
 .ends bilevel_clamp_wiring

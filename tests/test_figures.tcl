@@ -159,6 +159,18 @@ expect hbm_no_fire hbm hbm_no_fire.dat \
     {vrail_50ns_v 4.5 vrail_peak_v 5 vdg_peak_v 4 ripple_v 0.1} {fire_ns}
 refuse hbm_short {hbm hbm_short.dat} {do not reach}
 
+# Negative HBM, with each extreme early in one case and late in the other
+expect hbm_negative_early hbm_negative hbm_negative_early.dat \
+    {vrail_50ns_v -0.8 vrail_min_v -1.2 det_vdd_max_v 0.6 det_vdd_min_v -0.2 gate_vss_max_v 0.05 gate_vss_min_v -0.3}
+expect hbm_negative_late hbm_negative hbm_negative_late.dat \
+    {vrail_50ns_v -0.9 vrail_min_v -1.4 det_vdd_max_v 0.8 det_vdd_min_v -0.1 gate_vss_max_v 0.08 gate_vss_min_v -0.4}
+refuse hbm_negative_short {hbm_negative hbm_negative_short.dat} {do not reach 1.3e-07 s}
+refuse hbm_negative_no_vdet {hbm_negative hbm_early_peak.dat} {no column vdet}
+refuse hbm_negative_missing {hbm_negative no_such.dat} {no data file}
+set file [variant hbm_negative_early.dat hbm_negative_garbled {60e-9 vdet -0.5.1}]
+refuse hbm_negative_garbled [list hbm_negative $file] {-0.5.1 is not a number}
+refuse hbm_negative_two_files {hbm_negative hbm_negative_early.dat hbm_negative_late.dat} {usage}
+
 # Release
 set early release_early_peak.dat
 set late release_late_peak.dat

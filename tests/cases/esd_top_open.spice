@@ -1,0 +1,3 @@
+* top, extracted by Magic
+.subckt top vdd VSS PAD_IN
+C0 PAD VSS 5f

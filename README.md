@@ -1,6 +1,6 @@
 # bilevel-clamp
 
-bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, stays off through supply edges from -40 to 125 C, and raises EOS_FLAG in the 1.2 V core domain while it conducts. It releases on a live supply after an ESD pulse and after a DC overvoltage.
+bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail of an automotive sensor-interface chip on IHP SG13G2. It shunts a 1 kV HBM event (0.67 A) from VDD to VSS, carries the opposite zap through a reverse diode, stays off through supply edges from -40 to 125 C, and raises EOS_FLAG in the 1.2 V core domain while it conducts. It releases on a live supply after an ESD pulse and after a DC overvoltage.
 
 The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A supply edge below the trigger voltage, however fast, therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
 
@@ -80,7 +80,7 @@ The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typ
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside its device. The top subcircuit bilevel_clamp in spice/bilevel_clamp.sp wires the four blocks and carries the estimated wire loads and the string wells' junctions to the substrate, which neither the MOS model nor the extraction holds.
+Each block is one hand-written SPICE subcircuit under spice/, with the reason for each size beside its device. The top subcircuit bilevel_clamp in spice/bilevel_clamp.sp wires the five blocks and carries the estimated wire loads and the string wells' junctions to the substrate, which neither the MOS model nor the extraction holds.
 
 | block | file | devices | function |
 |---|---|---|---|
@@ -88,6 +88,7 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 | thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
 | flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
+| reverse_diode | spice/reverse_diode.sp | one diodevss_4kv of the kit's ESD diodes, VSS to VDD | carries a zap of VSS against VDD, 0.67 A with under 1 V across it |
 
 In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
@@ -111,7 +112,7 @@ This runs the block benches, the fit, the model testbench in Icarus (iverilog -g
 
 ## Layout
 
-Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and layout/bilevel_clamp.tcl places the four leaves and draws the rails and the wires between them by hand. Each leaf has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. The top has its own configuration, signoff/bilevel_clamp_top.toml, with DRC, LVS, the binding benches on its extracted netlist, and rows on the capacitance of DET, CUT and GATE. Every cell passes with zero DRC errors and an LVS match.
+Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device generators, and layout/bilevel_clamp.tcl places the five leaves and draws the rails and the wires between them by hand. Each leaf has a configuration of its own in signoff/ with DRC, LVS, its extracted netlist and one row from a bench of that block with its neighbours as loads. The top has its own configuration, signoff/bilevel_clamp_top.toml, with DRC, LVS, the binding benches on its extracted netlist, and rows on the capacitance of DET, CUT and GATE. Every cell passes with zero DRC errors and an LVS match.
 
 | cell | size | bench row |
 |---|---|---|
@@ -119,9 +120,10 @@ Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device 
 | thyristor | 70.9 um x 33.2 um | GATE level of the latched pair, at least 2.0 V |
 | clamp | 61.9 um x 68.6 um | on resistance with wiring, at most 3 ohm |
 | flag | 11.1 um x 13.0 um | flag delay, at most 10 ns |
-| bilevel_clamp | 153.6 um x 82.2 um | the binding rows, and the load on DET, CUT and GATE |
+| reverse_diode | 37.1 um x 17.8 um | forward drop at 0.67 A beside the clamp, at most 1.5 V |
+| bilevel_clamp | 193.7 um x 82.2 um | the binding rows, and the load on DET, CUT and GATE |
 
-VDD and VSS are Metal5 rails along the top and bottom edges of the top cell, and each lies over the clamp's bus bar for its whole length. Your chip-level route must meet each rail over the whole 58.5 um width of the clamp, because 0.67 A needs 27 um of Metal1 to Metal5 at 25 mA/um. VDDL and EOS_FLAG are on Metal4 at the bottom edge, under the VSS rail.
+VDD and VSS are Metal5 rails along the top and bottom edges of the top cell, and each lies over the clamp's bus bar for its whole length. The reverse diode sits right of the clamp with its VSS bar inside the VSS rail, and two 18 um Metal5 straps join its VDD bar to the VDD rail. Your chip-level route must meet each rail over the whole 58.5 um width of the clamp and the 37 um of the reverse diode, because 0.67 A needs 27 um of Metal1 to Metal5 at 25 mA/um. VDDL and EOS_FLAG are on Metal4 at the bottom edge, under the VSS rail.
 
 ```
 make layout            # draw every cell into build/gds and print its size
@@ -132,7 +134,7 @@ tclsh scripts/rule_check.tcl build/gds/*.gds   # LU.b and the wide-metal spacing
 signoff run signoff/bilevel_clamp_top.toml     # the drawn top, about 7 minutes
 ```
 
-The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node, and with parallel fingers merged into devices of ten, which keeps each finger's geometry and runs the clamp's 160 fingers five times faster. The top's netlist also carries the string wells' junctions to the substrate, which scripts/well_junctions.tcl computes from the drawn wells with the kit's n-well diode. The whole-clamp configuration runs every bench on the extracted leaves with estimated wires between them, and every row in the results table comes from it. signoff/bilevel_clamp_top.toml runs the binding benches on the extracted top. `make pex` runs the benches on the schematic leaves beside the extracted ones, and its run at ff_hot is recorded in doc/design_notes.md.
+The netlists in build/pex are Magic's extraction with each resistor body's capacitance moved to the resistor's ends, because Magic leaves it on a floating node, and with parallel fingers merged into devices of ten, which keeps each finger's geometry and runs the clamp's 160 fingers five times faster. The top's netlist also carries the string wells' junctions to the substrate, which scripts/well_junctions.tcl computes from the drawn wells with the kit's n-well diode. Magic finds no device in the kit's ESD diodes, so `make lvs` extracts the reverse diode and the top against copies of their schematics without it (build/wires), puts the diode back with scripts/esd_devices.tcl, and has the kit's KLayout deck match both cells in full through `signoff run --only lvs,pex`. The whole-clamp configuration runs every bench on the extracted leaves with estimated wires between them, and every row in the results table comes from it. signoff/bilevel_clamp_top.toml runs the binding benches on the extracted top. `make pex` runs the benches on the schematic leaves beside the extracted ones, and its run at ff_hot is recorded in doc/design_notes.md.
 
 ![bilevel_clamp](doc/layout/bilevel_clamp.png)
 
@@ -166,12 +168,12 @@ Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samp
 To refresh the results table above after a sign-off run:
 
 ```
-tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bilevel_clamp.limits.toml signoff/bilevel_clamp.toml --readme README.md --run "the sign-off run of DATE" --netlists "the four drawn leaves, extracted"
+tclsh scripts/results.tcl build/signoff/bilevel_clamp/spec/values.csv signoff/bilevel_clamp.limits.toml signoff/bilevel_clamp.toml --readme README.md --run "the sign-off run of DATE" --netlists "the five drawn leaves, extracted"
 ```
 
 ## Benches
 
-Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, each rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the IP's supply current, read through a sense source because extraction renumbers the devices. On the supply-edge benches (ramp_fast, ramp_slow, overshoot, edges) the current of an unfired copy of the clamp cell at the same rail voltage is taken off, so that its junction charge does not read as firing. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
+Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp with real loads. Supply edges enter through 10 ohm, ESD pulses through 1.5 kohm from a 1 kV source, each rail carries 100 pF, and EOS_FLAG drives one sg13g2_inv_1 and 20 fF. Clamp current is the IP's supply current, read through a sense source because extraction renumbers the devices. On the supply-edge benches (ramp_fast, ramp_slow, overshoot, edges) the current of unfired copies of the clamp cell and the reverse diode at the same rail voltage is taken off, so that their junction charge does not read as firing. Each deck writes its waveforms, and scripts/figures.tcl computes the figures from them.
 
 | bench | stimulus | figures |
 |---|---|---|
@@ -180,6 +182,7 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
 | hold | rail to 5.2 V, then down at 1 V/ms, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
+| hbm_negative | the hbm pulse at -1 kV, so VSS is zapped against VDD | vrail_50ns_v, vrail_min_v, det_vdd_max_v, det_vdd_min_v, gate_vss_max_v, gate_vss_min_v |
 | release | pulses of 250, 400, 600, 800 V and 1 kV on a rail held at 3.6 V through 10 ohm, and 1 kV with VDDL off | iclamp_1us_ua, live_50ns_v, live_peak_v (worst pulse), live_1kv_50ns_v |
 | dc_release | 4.4, 4.7, 5.0 and 5.5 V for 10 us through 10 ohm, returned to 3.6 V in 0.1 us and in 10 us, 5.5 V returned to 3.3 and 3.0 V, and the 0.1 us returns through 50 ohm | fired, iclamp_36_ua (worst phase), iclamp_55_36_ua, iclamp_33_ua, iclamp_30_ua, iclamp_50ohm_ua |
 | ramp_fast | 0 to 3.6 V in 10 ns | ipeak_ma, settle_na |

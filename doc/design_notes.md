@@ -275,3 +275,59 @@ The hold bench now caps the step at 0.1 us, which makes it about 1.6 times slowe
 
 `make datasheet` writes doc/datasheet.md from build/signoff/bilevel_clamp/spec/values.csv with scripts/datasheet.tcl, and scripts/plots.tcl plots four benches on the drawn leaves with gnuplot, each from `signoff sim signoff/bilevel_clamp.toml BENCH --corner C --samples 0`. The runs mark their values as schematic only because of the kit's sg13g2_inv_1 that loads EOS_FLAG, and the run folders' cells.spice hold the detector, thyristor and clamp from build/pex and the flag as Magic extracts it. gnuplot (Debian package gnuplot-nox) is needed for the plots alone, and CI does not plot.
 
+
+## Reverse diode
+
+A zap of VSS against VDD had no modelled path. The kit's PSP model makes the clamp's drain junctions linear above 2 mA, so only the clamp channel, driven in reverse, carried the current. On the schematic leaves the negative HBM bench (1 kV through 1.5 kohm, the rail unpowered) left the rail at -6.72 V at 50 ns at tt, with DET 5.96 V above VDD and GATE at -5.70 V. On the drawn leaves it read -2.57 V at tt and -2.60 V at ss_cold, with DET 1.85 V above VDD and GATE at -1.70 V at tt. Both runs were `signoff sim` of hbm_negative at the corner, on a copy of signoff/bilevel_clamp.toml and spice/bilevel_clamp_wiring.sp without the diode, the first with `--schematic`.
+
+The reverse_diode leaf is one diodevss_4kv of the kit's ESD diodes, with its anode on VSS and its cathode and n-well guard ring on VDD. The kit's subcircuit takes VDD PAD VSS and sets its size by parameters local to it, so the instance carries no size. ngspice ignores a DEV_A given on the instance without a warning, while m= does act. Single-device DC sweeps of the kit's model give 0.75, 0.86 and 0.93 V at 0.67 A at 125, 27 and -40 C, and 7 pA at 27 C and 5.9 nA at 125 C at 3.6 V.
+
+The leaf's own row (`signoff run signoff/reverse_diode.toml`, extracted) holds the drop at 0.67 A with the clamp beside it, its gate held at VSS through 5.2 kohm. It reads 0.743 to 0.929 V against 1.5 V, worst at ss_cold. The diode carries 0.57 to 0.65 A of the 0.67 A and the clamp channel the rest.
+
+The negative HBM bench on the drawn leaves (`signoff sim signoff/bilevel_clamp.toml hbm_negative --corner C`) gives these figures, in V. The lowest DET less VDD is 0 V within 2e-15 V at every corner.
+
+| corner | rail at 50 ns | lowest rail | DET less VDD, highest | GATE less VSS, highest | GATE less VSS, lowest |
+|---|---|---|---|---|---|
+| tt | -0.858 | -0.858 | 0.327 | 0.006 | -0.224 |
+| ss_cold | -0.931 | -0.931 | 0.316 | 0.007 | -0.217 |
+| ss_hot | -0.744 | -0.744 | 0.314 | 0.004 | -0.192 |
+| ff_cold | -0.930 | -0.930 | 0.344 | 0.017 | -0.261 |
+| ff_hot | -0.743 | -0.744 | 0.335 | 0.005 | -0.227 |
+
+The row hbm_negative_clamp holds the rail at 50 ns at -2.0 V or above. Without the diode it fails at tt and ss_cold on the drawn leaves.
+
+### Layout
+
+layout/reverse_diode.tcl places the kit's diodevss_4kv turned clockwise, so the cathode comb leaves on top and the anode comb below, and stacks a 37 um bar from Metal2 to Metal5 over each. The cell is 37.05 um x 17.77 um. In batch mode gencell_makecell leaves a fixed cell's wrapper empty, so the script calls the kit's own generator and places the cell with getcell. Magic's copy of the cell lacks Recog.esd (99/30), without which the kit's LVS deck finds no ESD device, so the script sets a mask hint over the guard ring. The top places the diode right of the clamp with its VSS bar inside the VSS rail, and the top is now 193.65 um x 82.20 um. A single 37 um Metal5 strap to the VDD rail failed Slt.c.M5 (Metal5 over 30 um wide needs slits), so two 18 um straps with a 1.05 um gap carry the current.
+
+Magic finds no device in the kit's ESD diodes, and signoff matches a cell that holds one with the kit's KLayout deck and needs the project's own netlist. `make lvs` therefore writes copies of spice/ without the ESD instances to build/wires with scripts/esd_devices.tcl, extracts the reverse diode and the top against them for their wiring (Magic finds 42.5 fF in the leaf), puts the diode back into both netlists, and runs `signoff run --only lvs,pex` on each, which matches the whole cell in the kit's deck and checks the netlist against the schematic. With the top's VDD straps left out, the deck's LVS failed as it should, and the planted fault reverse_diode_ring_open (the via between the guard ring and the VDD bar left out) fails the leaf's LVS in `signoff run signoff/reverse_diode.toml`.
+
+### Operating point at ss_cold
+
+The first run of the top's configuration stopped the trigger and hold benches at ss_cold at the operating point, with every node at nan, and the whole clamp's trigger bench did the same. ngspice starts every junction diode at its critical voltage, and at ss_cold that first guess sent Newton's iteration to nan, though only with the flag in the circuit and VDDL up. A plain diode (is = 1e-14 A) on the rail did the same, and one marked off did not, but the kit's subcircuit cannot be marked off. Starting the transient from rest (uic) failed at the first time point at tt, ss_hot and ff_cold. ngspice's transient operating point (optran) converged, but signoff then notes that a node may be unsettled.
+
+The trigger and hold benches now bring the core supply up in the first microsecond, while the rail is still below 1 mV, so the operating point has every node at 0 V and converges at the first iteration. The nominal trigger and hold did not move (`signoff sim signoff/bilevel_clamp.toml trigger` and `hold`, `--samples 0`, drawn leaves):
+
+| corner | trigger | hold | hold on 10 ohm |
+|---|---|---|---|
+| tt | 4.6179 V | 4.0216 V | 4.0217 V |
+| ss_cold | 4.7037 V | 4.2384 V | 4.2385 V |
+| ss_hot | 4.6872 V | 4.0507 V | 4.0508 V |
+| ff_cold | 4.4821 V | 3.9202 V | 3.9204 V |
+| ff_hot | 4.5482 V | 3.7917 V | 3.7917 V |
+
+The 30 trigger mismatch samples at ss_cold ran through (mean less and plus 3 sigma 4.678 and 4.719 V), and the model bench at ss_cold read a model trigger 0.23 mV below the transistors'. The hold mismatch samples were not run again.
+
+### Supply edges
+
+The diode's 0.1 pF charges on a fast edge, and the quiet benches read it as clamp current. At ss_cold the edge peak rose from 0.071 to 0.328 mA, the 10 ns ramp's peak from 0.022 to 0.056 mA and the overshoot's from 0.028 to 0.064 mA. The quiet benches now take an unfired copy of the reverse diode off with the clamp cell's, which brings them back to 0.071, 0.022 and 0.028 mA. The leakage and edge rows that the diode can move, before it and with it (`signoff sim signoff/bilevel_clamp.toml BENCH --corner C`, drawn leaves):
+
+| figure | before | with the diode |
+|---|---|---|
+| leak.irail_ua at tt | 0.188267 | 0.188273 |
+| leak.irail_ua at ff_hot | 4.01122 | 4.01708 |
+| edges.ipeak_ma at ff_hot | 1.16087 | 1.16052 |
+| edges.settle_na at ff_hot | 3.56888 | 3.56876 |
+| edges.flag_ratio at ff_hot | 1.15413e-05 | 1.15413e-05 |
+
+On the extracted top the edge peak at ff_hot stays 2.1926 mA and its settle 2.866 nA with and without the diode, and `signoff run signoff/bilevel_clamp_top.toml` with the diode meets every row at the five corners (SIGNOFF PASS, 4.4 minutes). The whole signoff/bilevel_clamp.toml, make test, make mc and make crossings were not run with the diode.
