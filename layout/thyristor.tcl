@@ -70,8 +70,11 @@ set kick_x 35.855
 set kick_y -28.1
 set rkick_x 53.855
 set rkick_y -24.8
+set mkd_x 29.5
+set mkd_y -42.5
 device cap_cmim {w 20 l 20} $kick_x $kick_y
 device rhigh {w 0.5 l 10 nx 10 m 1 bar 0 guard 1 vias 0} $rkick_x $rkick_y
+device sg13_hv_nmos {w 2 l 1 nf 1 m 1 guard 1} $mkd_x $mkd_y
 
 # strap the RBOOST segments in series
 puts "thyristor: wiring"
@@ -195,13 +198,35 @@ via via4 metal4 metal5 $kick_end $head_y
 rect via5 [expr {$kick_end - 0.31}] [expr {$head_y - 0.31}] [expr {$kick_end + 0.31}] [expr {$head_y + 0.31}]
 rect metal6 [expr {$kick_x + 9.15}] [expr {$head_y - 0.82}] [expr {$kick_end + 0.73}] [expr {$head_y + 0.82}]
 
-# run CUTB from the MFBB source to the far RKICK end in metal4
+# run CUTB from the MFBB source down to the drain and gate of MKD in metal4
+set drain [expr {$mkd_x - 0.69}]
+set source [expr {$mkd_x + 0.69}]
 rect via2 [expr {$pair_x + 0.155}] -0.1 [expr {$pair_x + 0.355}] 0.1
 rect metal3 [expr {$pair_x + 0.155}] -0.2 24.5 0.2
 rect via3 24.2 -0.1 24.4 0.1
-rect metal4 24.1 -17.3 24.5 0.2
-rect metal4 24.1 -17.3 [expr {$cutb_end + 0.2}] -16.9
+rect metal4 24.1 [expr {$mkd_y - 0.8}] 24.5 0.2
+rect metal2 [expr {$drain - 0.1}] [expr {$mkd_y + 0.97}] [expr {$mkd_x}] [expr {$mkd_y + 1.365}]
+foreach x [list $drain $source] {
+    rect via2 [expr {$x - 0.1}] [expr {$mkd_y - 0.7}] [expr {$x + 0.1}] [expr {$mkd_y - 0.5}]
+    rect metal3 [expr {$x - 0.2}] [expr {$mkd_y - 0.8}] [expr {$x + 0.2}] [expr {$mkd_y - 0.4}]
+    rect via3 [expr {$x - 0.1}] [expr {$mkd_y - 0.7}] [expr {$x + 0.1}] [expr {$mkd_y - 0.5}]
+}
+rect metal4 24.1 [expr {$mkd_y - 0.8}] [expr {$drain + 0.2}] [expr {$mkd_y - 0.4}]
+
+# run KD from the source of MKD up to the far RKICK end in metal4
+rect metal4 [expr {$source - 0.2}] [expr {$mkd_y - 0.8}] [expr {$source + 0.2}] -16.9
+rect metal4 [expr {$source - 0.2}] -17.3 [expr {$cutb_end + 0.2}] -16.9
 rect metal4 [expr {$cutb_end - 0.2}] [expr {$head_y - 0.2}] [expr {$cutb_end + 0.2}] -16.9
+
+# tie the MKD ring to the CKICK bottom plate from outside its left side
+set tie_x [expr {$mkd_x - 1.6}]
+set tie_y [expr {$mkd_y + 0.5}]
+rect metal1 [expr {$tie_x - 0.2}] [expr {$tie_y - 0.2}] [expr {$mkd_x - 1.12}] [expr {$tie_y + 0.2}]
+via via1 metal1 metal2 $tie_x $tie_y
+via via2 metal2 metal3 $tie_x $tie_y
+via via3 metal3 metal4 $tie_x $tie_y
+via via4 metal4 metal5 $tie_x $tie_y
+rect metal5 [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] [expr {$kick_y - 10.4}]
 
 # tie the RKICK ring and the CKICK bottom plate to the CG bottom plate
 set ring_x [expr {$rkick_x - 5.22}]

@@ -31,7 +31,10 @@ xmfbb BOOST GATE CUTB VSS sg13_hv_nmos w=8u l=1u ng=1
 * CKICK takes MFBB's current for a few hundred ns after firing, so MBOOST holds GATE near VDD through an HBM pulse
 * the kick then ends and the DC cut alone sets the hold, so a weaker mirror releases on a live supply
 * RKICK damps the kick: straight onto CUT the pair relaxed at about 60 kHz on a supply above the trigger
-xrkick CUTB KICK VSS rhigh w=0.5u l=100u b=0
+* MKD arms the kick only once CUTB passes its threshold, because a 1 ns edge to 3.9 V leaves DET 0.9 V low
+* for 200 ns and the kick then fired the clamp to 208 mA at fast MOS, 125 C with typical rhigh
+xmkd CUTB CUTB KD VSS sg13_hv_nmos w=2u l=1u ng=1
+xrkick KD KICK VSS rhigh w=0.5u l=100u b=0
 xckick KICK VSS cap_cmim w=20u l=20u
 
 .ends thyristor
