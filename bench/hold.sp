@@ -2,11 +2,12 @@
 
 .include ../spice/bilevel_clamp.sp
 
-* fire the pair at 5.2 V, then ramp down at 1 V/ms
+* fire the pair at 5.2 V, then ramp down at 1 V/ms to 3.0 V
+* a pair still on at 3.0 V reads a hold of 3.0 V, which fails every hold row, so the ramp stops there
 * one clamp on a 0.1 ohm source, one through 10 ohm, each rail with 100 pF
 * the 0.1 ohm bounds the current as the pair regenerates, which otherwise stops the solver in a few mismatch samples
-vstiff stiff_src 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
-vsrc src 0 pwl(0 0 100u 5.2 120u 5.2 3.32m 2.0)
+vstiff stiff_src 0 pwl(0 0 100u 5.2 120u 5.2 2.32m 3.0)
+vsrc src 0 pwl(0 0 100u 5.2 120u 5.2 2.32m 3.0)
 rstiff stiff_src stiff 0.1
 cstiff stiff 0 100p
 rsrc src vdd 10
@@ -45,7 +46,7 @@ save v(stiff) v(vdd)
 save i(vsense) i(vsense_sup)
 
 * cap the step at 0.1 us
-tran 1u 3.32m 0 0.1u
+tran 1u 2.32m 0 0.1u
 
 * write waveforms for figures.tcl
 let vrail = v(stiff)

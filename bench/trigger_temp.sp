@@ -23,7 +23,8 @@ set wr_singlescale
 set wr_vecnames
 
 * tie floating nodes through 100 Gohm and tighten reltol, as in the trigger bench
-option rshunt=1e11 reltol=1e-4
+* allow 200 iterations a time point, because the whole-circuit ramp of the model bench stopped at ss_cold as the pair regenerated with 100
+option rshunt=1e11 reltol=1e-4 itl4=200
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of bilevel-clamp was read before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with its failing case. A second reading of the plan added S1 to S3. The table gives the fix that the design carries and the bench, row or run that covers each case. Figures are from the schematic at the locked corners unless a run is named.
+The plan of bilevel-clamp was read before design work by reviewers who had no part in it and saw only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with its failing case. A second reading of the plan added S1 to S3. The table gives the fix and the bench, row or run that covers each case. The figures in each section belong to the circuit that the section names, on the schematic at the locked corners unless a run is named, and not to the present circuit, whose figures are in the README's results table.
 
 First review
 ------------
+
+The figures in this section are those of the first cut (three string devices on MTAIL, MCUT at twenty times MTAIL, 25 fF from VDD to TAP).
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +55,8 @@ First review
 
 Second reading
 --------------
+
+The figures in this section are those of the first cut as well.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +289,71 @@ The landed circuit (eight-times mirror, no TAP capacitor, 1.5 pF on GATE) was re
      - trigger and trigger_temp benches.
 
 Cases that the reviewer ran on the landed circuit and found met: leakage (85.5 nA at tt, 5.47 uA at ff_hot), supply edges of 1 ns to 100 us to 3.6 and 3.9 V, dips and ringing on a live rail at ff_hot, the unpowered and live 1 kV pulses at every corner, release after a DC overvoltage at ff_hot, and a VDDL edge with VDD off.
+
+Review of the drawn circuit
+---------------------------
+
+The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared by MFB and MFBB, 1.5 pF on GATE, four drawn leaves and a drawn top) was run on a clean clone and on decks of the review's own, and read by one reviewer with no part in it. Every locked row was met at the five locked corners on the extracted leaves. The fixes below changed the circuit, and the figures after each fix are from the sign-off runs named in the last column, on the drawn leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - Fast MOS at 125 C with typical passives: the hold is about 3.52 V on a 10 ohm supply, so after a 1 kV pulse on a live 3.6 V rail the clamp stays at 5.8 mA, and after 10 us at 4.5 V at 7.1 mA. The locked corners pair fast MOS with bcs passives, where the rhigh and MOS terms cancel.
+     - a clamp that stays on at a live supply at the typical resistor corner
+     - The cut is split: MCUT (twice the string current) serves MFB alone and sets the DC hold, and MCUTB serves MFBB through a diode-connected MKD into 0.6 pF behind 270 kohm (CKICK, RKICK), which holds MBOOST on through an HBM pulse and then ends. RBOOST is 350 um. The rhigh term of the hold is not cut (doc/design_notes.md, Release over the rhigh spread).
+     - signoff/bilevel_clamp_resistors.toml at ff_typ_hot: release, dc_release, hold and quiet-edge rows met (hold 3.76 V). ff_wcs_hot (hold 3.56 V) and ss_bcs_cold (trigger 5.18 V) stay listed as crossing rows.
+   * - W2
+     - A zap of VSS against VDD leaves the unpowered rail at -6.72 V at 50 ns at tt, because the PSP model makes the clamp's drain junctions linear above 2 mA.
+     - no modelled reverse path
+     - A new leaf, reverse_diode: one diodevss_4kv of the kit's ESD diodes from VSS to VDD, drawn with the kit's generator beside the clamp.
+     - hbm_negative bench, row hbm_negative_clamp (at least -2.0 V); the leaf's own row reverse_drop in signoff/reverse_diode.toml.
+   * - W3
+     - At ff_hot the hold's mean less three sigma is 3.63 V, and 4 to 7 of the 150 sign-off hold samples stop the solver, so hold_mismatch is not measured.
+     - a 3 sigma part holds the clamp on at ff_hot
+     - The split cut raises the hold at ff_hot to about 4.0 V. The solver stops are treated in doc/design_notes.md (Solver stops follow the flag's buffer).
+     - rows hold_mismatch and hold_mismatch_high on 30 samples at every corner; make mc.
+   * - W4
+     - A step 0.3 V above the trigger takes 200 to 407 ns to reach 10 mA, and 250 to 800 V pulses on a live rail leave 5.23 to 5.74 V at 50 ns.
+     - out of reach with this topology
+     - None. The leakage bound holds the string current near 0.45 uA at the trigger, and a coupled path cannot be qualified by the rail level.
+     - rows level_speed and live_pulse_clamp, each with its three attempts in out_of_reach and listed in signoff/pending.
+   * - W5
+     - Every whole-clamp row read "on the schematic", because the benches' EOS_FLAG load, the kit's sg13g2_inv_1, came from its schematic.
+     - a figure that misstates its source
+     - The kit's inverter is taken from its layout, extracted ([[cell]] sg13g2_inv_1 with parasitics = "c").
+     - the sign-off table's status column of signoff/bilevel_clamp.toml and signoff/bilevel_clamp_resistors.toml.
+   * - W6
+     - The review table quoted figures of the first cut beside rows whose figures had moved.
+     - a reader takes old figures for current ones
+     - Each section of this table now names the circuit its figures belong to, and the results table of the README holds the current figures.
+     - make crossings and make mc on the final drawn leaves, recorded in doc/design_notes.md.
+   * - W7
+     - make sim CORNER=tt TEMP=27 ended "4 of 14 benches failed", two of them for rows already listed, and the model's thyristor_fire bench stopped the solver on the schematic leaves.
+     - the first command fails for a new user
+     - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses; the stops are mended at their cause (doc/design_notes.md).
+     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on a clean clone.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - X1
+     - At fast MOS and 125 C the hold is 3.79, about 3.52 and 3.38 V at bcs, typical and wcs rhigh, while a shift of the whole detector has about 0.18 V of room.
+     - the plan's requirement did not close
+     - The split cut with its kick raises the hold without shifting the trigger, because the unpowered HBM rail no longer rests on the DC cut: 4.0, 3.76 and 3.56 V at bcs, typical and wcs. Typical is met; the rhigh term (0.45 V) is not cut, and three attempts on it are recorded.
+     - signoff/bilevel_clamp_resistors.toml, rows at ff_typ_hot and the crossing rows at ff_wcs_hot and ss_bcs_cold.

@@ -58,7 +58,7 @@ foreach {name y} $rows {
 }
 
 # Place the mirror, D C B T B C D in one p+ ring
-device sg13_hv_nmos {w 2 l 1 nf 7 m 1 guard 1 doverlap 0} $column $mirror_y
+device sg13_hv_nmos {w 2 l 2 nf 7 m 1 guard 1 doverlap 0} $column $mirror_y
 
 # Place CDET
 device cap_cmim {w 6.3 l 6.3} $column $cap_y
@@ -130,7 +130,7 @@ via via2 6.6 $y2
 rect metal3 6.4 $jog_low 6.8 [expr {$y2 + 0.2}]
 rect metal3 3.8 $jog_low 6.8 $jog_high
 rect metal3 3.8 $bar_low 4.2 $jog_high
-rect metal2 -4.17 $bar_low 4.2 $bar_high
+rect metal2 -6.67 $bar_low 6.67 $bar_high
 rect via2 3.9 [expr {$bar_low + 0.03}] 4.1 [expr {$bar_high - 0.03}]
 
 # Run VDD through the string dummies up to the top plate of CDET
@@ -142,34 +142,34 @@ rect metal6 -6.3 [expr {$cap_y - 0.82}] -2.5 [expr {$cap_y + 0.82}]
 
 # Tie the drain of MTAIL to TAP
 origin $column $mirror_y
-rect via2 -0.79 0.3 -0.59 0.5
-rect metal3 -0.89 0.24 -0.49 1.475
-rect via2 -0.79 1.215 -0.59 1.415
+rect via2 -1.29 0.3 -1.09 0.5
+rect metal3 -1.39 0.24 -0.99 1.475
+rect via2 -1.29 1.215 -1.09 1.415
 
 # Collect the mirror sources on VSS and the MCUT drains on CUT
-rect metal3 -6.46 -0.9 10.0 -0.6
-rect metal3 -3.19 -0.35 10.0 -0.05
-foreach strip {-6.36 -4.98 -4.47 -1.2 0.69 1.2 4.47 4.98 6.36} {
+rect metal3 -9.96 -0.9 10.0 -0.6
+rect metal3 -4.69 -0.35 10.0 -0.05
+foreach strip {-9.86 -7.48 -6.97 -1.7 1.19 1.7 6.97 7.48 9.86} {
     rect via2 [expr {$strip - 0.1}] -0.85 [expr {$strip + 0.1}] -0.65
 }
-foreach strip {-3.09 3.09} {
+foreach strip {-4.59 4.59} {
     rect via2 [expr {$strip - 0.1}] -0.3 [expr {$strip + 0.1}] -0.1
 }
 
 # Collect the MCUTB drains on CUTB, over the TAP strap in metal4
-foreach strip {-2.58 2.58} {
+foreach strip {-4.08 4.08} {
     rect via2 [expr {$strip - 0.1}] 0.55 [expr {$strip + 0.1}] 0.75
     rect metal3 [expr {$strip - 0.2}] 0.45 [expr {$strip + 0.2}] 0.85
     rect via3 [expr {$strip - 0.1}] 0.55 [expr {$strip + 0.1}] 0.75
 }
-rect metal4 -2.78 0.45 2.78 0.85
-rect metal3 2.38 0.45 10.0 0.85
+rect metal4 -4.28 0.45 4.28 0.85
+rect metal3 3.88 0.45 10.0 0.85
 
 # Tie the mirror dummies and the ring to VSS in metal1
-rect metal1 -6.95 -0.2 -6.21 0.2
-rect metal1 6.21 -0.2 6.95 0.2
-rect metal1 -5.91 -1.67 -5.43 -1.115
-rect metal1 5.43 -1.67 5.91 -1.115
+rect metal1 -10.45 -0.2 -9.71 0.2
+rect metal1 9.71 -0.2 10.45 0.2
+rect metal1 -8.91 -1.67 -8.43 -1.115
+rect metal1 8.43 -1.67 8.91 -1.115
 
 # Label the ports
 pin CUT metal3 9.4 -0.35 10.0 -0.05

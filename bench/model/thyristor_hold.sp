@@ -15,9 +15,9 @@ vsense vdd vdd_pin 0
 xrdet vdd_pin det vdd_pin rhigh w=0.5u l=720u b=0
 istring det string pwl(0 0 20u 1.0u 50u 1.0u 2.05m 0)
 vstring string tap 0
-xmtail tap tap 0 0 sg13_hv_nmos w=2u l=1u ng=1
-xmcut cut tap 0 0 sg13_hv_nmos w=4u l=1u ng=2
-xmcutb cutb tap 0 0 sg13_hv_nmos w=4u l=1u ng=2
+xmtail tap tap 0 0 sg13_hv_nmos w=2u l=2u ng=1
+xmcut cut tap 0 0 sg13_hv_nmos w=4u l=2u ng=2
+xmcutb cutb tap 0 0 sg13_hv_nmos w=4u l=2u ng=2
 
 * pair, clamp and flag as in the top cell
 xthy vdd_pin det cut cutb gate 0 thyristor

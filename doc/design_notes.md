@@ -331,3 +331,34 @@ The diode's 0.1 pF charges on a fast edge, and the quiet benches read it as clam
 | edges.flag_ratio at ff_hot | 1.15413e-05 | 1.15413e-05 |
 
 On the extracted top the edge peak at ff_hot stays 2.1926 mA and its settle 2.866 nA with and without the diode, and `signoff run signoff/bilevel_clamp_top.toml` with the diode meets every row at the five corners (SIGNOFF PASS, 4.4 minutes). The whole signoff/bilevel_clamp.toml, make test, make mc and make crossings were not run with the diode.
+
+## Release over the rhigh spread
+
+The locked corners pair fast MOS with bcs passives and slow MOS with wcs passives, where the rhigh term of the trigger and of the hold cancels the MOS term. With fast MOS at 125 C and typical passives the landed pair held at 3.55 V, so after a 1 kV pulse on a live 3.6 V rail it stayed on at 5.9 mA, and after 10 us at 4.5 V at 7.1 mA (`signoff sim signoff/bilevel_clamp_resistors.toml release --corner ff_typ_hot` and `dc_release`, drawn leaves). The pair holds while the cut can sink V_sg(MP)/RDET, and the string loses about 0.8 V per e-fold of current near its ZTC point, so the 1.67 spread of the rhigh sheet resistance moves the hold by about 0.45 V.
+
+A weaker mirror raises the hold, but it raised the unpowered HBM rail at 50 ns as well, because the same cut held the pair on its regulated branch under the pulse. These runs were made on copies of the project with `signoff sim ... --schematic --samples 0` (schematic, fast MOS at 125 C with typical passives unless named):
+
+| attempt | hold | HBM rail at 50 ns, ss_hot | other |
+|---|---|---|---|
+| landed, MCUT six times MTAIL, shared by MFB and MFBB | 3.55 V | 4.57 V | release 5.8 mA |
+| MCUT five times | 3.65 V | 4.79 V | release 10.8 uA, dc_release 24 uA |
+| MCUT four times | 3.76 V | 5.05 V | misses the locked hbm_clamp row |
+| RBOOST 300 um | 3.59 V | 4.79 V | release 4.1 mA |
+| MCUT four times, 0.6 pF from CUT to VSS | not read, the solver stopped | 3.36 V | on 4.7 V through 10 ohm the rail relaxed between 1.86 and 4.61 V at about 60 kHz |
+| the same behind 270 kohm of rhigh | 4.17 V stiff, 3.47 V through 10 ohm | 3.44 V | steady through 10 ohm, but the stiff-rail hold bench relaxed 32 to 350 times |
+| split cut: MCUT twice for MFB, MCUTB twice for MFBB, 0.6 pF behind 270 kohm on CUTB | 3.76 V | 3.40 V | steady on both supplies, adopted |
+
+The charge that CKICK takes lets MFBB pull BOOST down for a few hundred ns after the pair fires, so MBOOST drives GATE to the rail through an HBM pulse. On the shared CUT node that charge also held MFB's path on, so the pair overshot its hold and relaxed whenever the supply stood above the trigger. On MFBB's own cut the kick only strengthens the boost, and the DC hold is set by MFB and MCUT, which a ratio of two puts at 3.76 V. RKICK damps the kick: with 30 um of rhigh and 0.9 pF the clamp was still at 150 mA 1 us after a live-rail pulse at ss_cold. MCUTB at twice the string current lets MTAIL, MCUT and MCUTB form one common-centroid row (D C B T B C D); at once the string current the hold was 17 mV higher. RBOOST went from 400 to 350 um, which adds 10 mV to the hold; 300 and 250 um added 4 and 6 mV more. bench/overvoltage.sp (5.0 V through 10 ohm for 30 us, row overvoltage_ripple) keeps the relaxation as a case: the shared-node attempt reads 2.7 V of ripple there.
+
+The first sign-off run of the resistor configuration then fired the clamp to 208 mA on the 1 ns edge to 3.9 V at ff_typ_hot, with EOS_FLAG high, where the landed circuit peaked at 1.08 mA (`signoff run signoff/bilevel_clamp_resistors.toml`, drawn leaves). The edge leaves DET 0.9 V under the rail for about 200 ns, because DET's capacitance to VSS outweighs CDET, so MP holds GATE near 0.45 V. At that GATE MFBB conducts under its threshold, and the empty CKICK took its current without resistance, so BOOST fell, MBOOST turned on and the pair ran away after 250 ns. MKD, a diode-connected sg13_hv NMOS between CUTB and RKICK, now arms the kick only once CUTB passes its threshold. MCUTB alone sinks the slow current, CUTB stays under 0.3 V, and the peak is 1.32 mA at ff_typ_hot, while an HBM pulse drives CUTB past the threshold within a nanosecond and the HBM rail at 50 ns stays at 3.47 V at ss_hot (schematic). The DC hold does not move, because MKD carries no current at the hold.
+
+The rhigh term itself is not cut. These attempts on the split cut read the hold at fast MOS and 125 C with bcs, typical and wcs passives (schematic, as above):
+
+| attempt | bcs | typical | wcs | cost |
+|---|---|---|---|---|
+| split cut, adopted | 4.04 V | 3.76 V | 3.56 V | none |
+| half of RDET as rppd (1880 um) | 3.94 V | 3.75 V | 3.59 V | the trigger's temperature term goes to -0.13 V at tt, because rppd lacks rhigh's -2300 ppm/K, and the ss_cold trigger to 4.86 V |
+| RBOOST as rppd (2090 um) | 3.98 V | 3.77 V | 3.57 V | none, RDET sets the term |
+| RBOOST 250 um | | 3.77 V | | none |
+
+The term follows the string's slope at the hold current. A string steep enough to halve it runs in weak inversion, where it drifts about -1.5 mV/K a device (Trigger over temperature), and a resistor with a tighter spread than rhigh gives up the temperature compensation of the trigger. At fast MOS with wcs passives the hold is therefore 3.56 V, under 3.6 V, and the pair stays on after a DC overvoltage there. The crossing rows of signoff/bilevel_clamp_resistors.toml stay listed with their figures.
