@@ -39,7 +39,8 @@ set wr_vecnames
 
 * tie floating nodes through 100 Gohm and allow 200 iterations a time point
 * with a 0.2 us step cap the solver stopped in 4 to 6 of 150 mismatch samples on the drawn leaves, and at one corner of the drawn top, as the pair let go
-option rshunt=1e11 itl4=200
+* integrate with the trapezoidal rule, because gear stopped 4 of 30 samples at tt on the reverse diode's junction as the pair fired
+option rshunt=1e11 itl4=200 method=trap
 
 * save the rails and the supply currents
 save v(stiff) v(vdd)

@@ -9,7 +9,8 @@ rsrc src vdd 1
 crail vdd 0 100p
 
 * core supply with its rail capacitance, and the flag load
-vcore core 0 {vddl}
+* bring it up in the first microsecond, as the trigger bench does, because the operating point with VDDL up went to nan at ss_cold
+vcore core 0 pwl(0 0 1u {vddl})
 rcore core vddl 10
 ccore vddl 0 100p
 * sense the supply current of the IP

@@ -26,8 +26,9 @@ cflag flag 0 20f
 .control
 * cap the step at 0.2 us, tie floating nodes through 100 Gohm and tighten reltol, because the solver otherwise stops on the regeneration of the pair
 * reltol=1e-3 stopped one mismatch sample in 150 on the drawn leaves
-* allow 200 iterations a time point, because the whole-circuit ramp of the model bench stopped at ss_cold as the pair regenerated with 100
-option rshunt=1e11 reltol=1e-4 itl4=200
+* allow 200 iterations a time point and integrate with the trapezoidal rule, because gear stopped 1 to 2 of 30 samples at ss_cold
+* on the reverse diode's junction as the pair regenerated
+option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
 
 * save the supply current
 save i(vsense)

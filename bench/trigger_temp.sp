@@ -23,8 +23,9 @@ set wr_singlescale
 set wr_vecnames
 
 * tie floating nodes through 100 Gohm and tighten reltol, as in the trigger bench
-* allow 200 iterations a time point, because the whole-circuit ramp of the model bench stopped at ss_cold as the pair regenerated with 100
-option rshunt=1e11 reltol=1e-4 itl4=200
+* allow 200 iterations a time point and integrate with the trapezoidal rule, because gear stopped 1 to 2 of 30 samples at ss_cold
+* on the reverse diode's junction as the pair regenerated
+option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

@@ -1,5 +1,7 @@
 # Bench runs at one process point
 
+source [file join [file dirname [file normalize [info script]]] pending.tcl]
+
 proc fail {message} {
     puts stderr "sim: $message"
     exit 2
@@ -152,8 +154,28 @@ if {[dict size $benches] == 0} {
     fail "$config lists no bench"
 }
 
+# Read the pending list and the stretch rows
+set name [file rootname [file tail $config]]
+foreach entry [entries_of $entries ""] {
+    if {[dict exists $entry name]} {
+        set name [dict get $entry name]
+    }
+}
+set stretch {}
+foreach entry [entries_of $entries spec] {
+    if {[dict exists $entry name] && [dict exists $entry stretch] && [dict get $entry stretch] eq "true"} {
+        lappend stretch [dict get $entry name]
+    }
+}
+set pending signoff/pending
+if {[catch {pending_keys $pending} keys]} {
+    puts "sim: note: $keys, so every missed row fails its bench"
+    set keys {}
+}
+
 # Run each bench
 set failed {}
+set listed {}
 set count 0
 dict for {bench deck} $benches {
     incr count
@@ -180,20 +202,54 @@ dict for {bench deck} $benches {
         puts $note
     }
     flush stdout
-    if {[catch {exec signoff sim $config $bench --corner $corner {*}$point {*}$extra >@ stdout 2>@ stderr} message options]} {
+
+    # Print what signoff prints as it comes, and keep it
+    if {[catch {open |[list signoff sim $config $bench --corner $corner {*}$point {*}$extra 2>@1] r} pipe]} {
+        puts "sim: bench $bench could not run: $pipe"
+        lappend failed "$bench (could not run)"
+        continue
+    }
+    set output ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        append output $line \n
+    }
+    set status 0
+    if {[catch {close $pipe} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            puts "sim: bench $bench failed (exit [lindex $code 2])"
+            set status [lindex $code 2]
         } else {
             puts "sim: bench $bench could not run: $message"
+            lappend failed "$bench (could not run)"
+            continue
         }
-        lappend failed $bench
+    }
+
+    # Tell each missed row from a listed one
+    set verdict [judge_rows $output $status $name $keys $stretch]
+    foreach note [dict get $verdict notes] {
+        puts "sim: $note"
+        if {[string match "* listed in signoff/pending as *" $note]} {
+            lappend listed "$bench [lindex $note 1]"
+        }
+    }
+    set problems [dict get $verdict problems]
+    if {[llength $problems]} {
+        puts "sim: bench $bench failed: [join $problems {, }]"
+        lappend failed "$bench ([join $problems {, }])"
+    } elseif {$status != 0} {
+        puts "sim: bench $bench missed only rows listed in signoff/pending"
     }
 }
 
 # Report the outcome
+if {[llength $listed]} {
+    puts "sim: [llength $listed] rows missed at $corner are listed in signoff/pending: [join $listed {, }]"
+}
 if {[llength $failed]} {
-    puts "sim: [llength $failed] of $count benches failed at $corner: [join $failed {, }]"
+    puts "sim: [llength $failed] of $count benches failed at $corner: [join $failed {; }]"
     exit 1
 }
-puts "sim: $count of $count benches ran at $corner"
+puts "sim: $count of $count benches ran at $corner with no miss outside signoff/pending"

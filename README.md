@@ -5,14 +5,16 @@ bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail 
 The trigger is a voltage level, not an edge rate. A string of diode-connected sg13_hv PMOS devices and an rhigh resistor sense the rail, and a thyristor delay stage drives a multi-finger sg13_hv NMOS clamp close to the rail once the string current opens the pull-up. A supply edge below the trigger voltage, however fast, therefore does not fire the clamp. SPICE cannot model snapback, so the clamp is designed as an actively driven FET only.
 
 ```
-            DET, CUT                   GATE
+          DET, CUT, CUTB               GATE
  ┌──────────┐ ───────► ┌──────────────┐ ───────┬─────────► ┌───────┐
  │ detector │          │  thyristor   │        │           │ clamp │  VDD to VSS
  │ RDET,    │ ◄─────── │ MP RG MFB    │        │           └───────┘
- │ PMOS     │ MFB pulls│ MCUT, boost  │        │           ┌───────┐
- │ string,  │ DET down └──────────────┘        └─────────► │ flag  │ ──► EOS_FLAG
- │ MTAIL    │                                              └───────┘     (VDDL)
- └──────────┘
+ │ PMOS     │ MFB pulls│ MFBB, boost, │        │           ┌───────┐
+ │ string,  │ DET down │ kick         │        └─────────► │ flag  │ ──► EOS_FLAG
+ │ MTAIL,   │          └──────────────┘                    └───────┘     (VDDL)
+ │ MCUT(B)  │                                              ┌───────────────┐
+ └──────────┘                                              │ reverse diode │ VSS to VDD
+                                                           └───────────────┘
 ```
 
 ## Results
@@ -84,13 +86,13 @@ Each block is one hand-written SPICE subcircuit under spice/, with the reason fo
 
 | block | file | devices | function |
 |---|---|---|---|
-| detector | spice/detector.sp | RDET (rhigh, about 2.3 Mohm), two sg13_hv PMOS diodes at about twice their ZTC current, MTAIL (sg13_hv NMOS diode) and MCUT (six MTAIL units), a 60 fF MIM capacitor on DET | sets a trigger that moves under 0.1 V from -40 to 125 C and mirrors the string current into CUT |
-| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MBOOST, RBOOST, MFBB | regenerates above the trigger, drives GATE near the rail, lets go when the string current falls |
+| detector | spice/detector.sp | RDET (rhigh, about 2.3 Mohm), two sg13_hv PMOS diodes at about twice their ZTC current, MTAIL (sg13_hv NMOS diode), MCUT and MCUTB (each two MTAIL units), a 60 fF MIM capacitor on DET | sets a trigger that moves under 0.1 V from -40 to 125 C and mirrors the string current into CUT and CUTB |
+| thyristor | spice/thyristor.sp | MP, RG (rppd, 5.2 kohm), a 1.5 pF MIM capacitor on GATE, MFB, MBOOST, RBOOST, MFBB, and the boost kick: MKD, RKICK (rhigh, about 270 kohm) and CKICK (0.6 pF MIM) | regenerates above the trigger, drives GATE near the rail through an ESD pulse, lets go when the string current falls |
 | clamp | spice/clamp.sp | 16 sg13_hv NMOS devices of ten 10 um fingers, L = 0.45 um | carries 0.67 A with the rail under 5.0 V |
-| flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load, three sg13_lv inverters | raises EOS_FLAG while GATE is high |
+| flag | spice/flag.sp | sg13_hv NMOS down-shifter, weak sg13_lv load with a keeper from EOS_FLAG, one sg13_lv inverter | raises EOS_FLAG while GATE is high, with hysteresis on SHIFT |
 | reverse_diode | spice/reverse_diode.sp | one diodevss_4kv of the kit's ESD diodes, VSS to VDD | carries a zap of VSS against VDD, 0.67 A with under 1 V across it |
 
-In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB and MFBB pull DET and BOOST down through MCUT. MCUT mirrors the string current six times, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold, 3.80 to 4.24 V, rather than stay on at the supply. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
+In normal operation at 3.3 V and 27 C the string carries about 0.17 uA, DET sits a few hundred millivolts below VDD and GATE rests at VSS through RG. When the rail rises past the trigger, MP charges GATE, the clamp conducts, and MFB pulls DET down through MCUT while MFBB pulls BOOST down through MCUTB. Each mirrors the string current twice, so the pull-down holds only while the string still carries current, and the pair regulates the rail at its hold rather than stay on at the supply. During an ESD pulse MFBB also charges CKICK through MKD and RKICK for a few hundred nanoseconds, which holds MBOOST on and GATE near the rail, so the rail stays low under the pulse while the DC hold alone decides the release afterwards. MKD arms this kick only once CUTB passes its threshold, so a slow start of the pair on a supply edge does not run away. A 1.5 pF MIM capacitor on GATE keeps the clamp's own gate-drain coupling under the threshold of MFB on a 1 ns supply edge, and no capacitor couples the rail into TAP, so only the rail level starts the pair.
 
 ## Model
 
@@ -163,6 +165,8 @@ make test
 
 This draws and matches every cell (`make lvs`), runs the rule check on them, runs `signoff run` on each configuration in signoff/, then the project's own tests, prints signoff/pending and ends with a line `N passed, M failed`. It takes about an hour on 8 cores.
 
+A second configuration, signoff/bilevel_clamp_resistors.toml, runs the trigger, release, DC release, hold, supply-edge and overvoltage rows at three corners of its own, because the kit's resistor corners are independent of its MOS corners: fast MOS at 3.6 V and 125 C with typical passives (ff_typ_hot, every row must hold) and with wcs passives (ff_wcs_hot), and slow MOS at 3.0 V and -40 C with bcs passives (ss_bcs_cold). The hold moves with the absolute rhigh sheet resistance, so the rows at the two crossings are judged apart and listed in signoff/pending where they miss.
+
 Two longer runs are kept outside CI. `make mc` runs 100 fixed-seed mismatch samples (MC_SAMPLES) of the trigger and the hold at every corner, the supply edges at ff_hot and ff_cold, the live-rail pulses at ss_cold and the DC release at ff_hot, and prints the lowest and highest sample of each figure. `make crossings` runs every bench at the resistor and supply crossings (fast MOS with wcs resistors hot, slow MOS with bcs resistors cold, fast and hot at 3.0 V, slow and cold) from sims/crossings.toml. Their results are recorded in doc/design_notes.md.
 
 To refresh the results table above after a sign-off run:
@@ -180,7 +184,7 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | trigger | rail ramped at 1 V/ms from a 0.1 ohm source, stopped past the first 10 mA | vtrig_v |
 | trigger_temp | the trigger ramp at -40 C and at 125 C in one deck | vtrig_cold_v, vtrig_hot_v, dvtrig_v |
 | step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
-| hold | rail to 5.2 V, then down at 1 V/ms, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |
+| hold | rail to 5.2 V, then down at 1 V/ms to 3.0 V, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
 | hbm_negative | the hbm pulse at -1 kV, so VSS is zapped against VDD | vrail_50ns_v, vrail_min_v, det_vdd_max_v, det_vdd_min_v, gate_vss_max_v, gate_vss_min_v |
 | release | pulses of 250, 400, 600, 800 V and 1 kV on a rail held at 3.6 V through 10 ohm, and 1 kV with VDDL off | iclamp_1us_ua, live_50ns_v, live_peak_v (worst pulse), live_1kv_50ns_v |
@@ -189,6 +193,7 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | ramp_slow | 0 to 3.6 V in 100 us | ipeak_ma, settle_na |
 | overshoot | 0 to 3.9 V in 10 ns, 1 us at 3.9 V, down to 3.6 V | ipeak_ma, settle_na, gate_peak_v |
 | edges | 0 to 3.6 V in 1, 2, 3 and 5 ns, and 0 to 3.9 V in 1 ns | ipeak_ma, settle_na, flag_ratio (worst edge) |
+| overvoltage | 5.0 V for 30 us through 10 ohm, then 3.6 V | vclamp_v, ripple_v (last 15 us at 5.0 V), flag_low_v, irelease_ua |
 | leak | rail to the corner supply, 100 us settle | irail_ua |
 | function | both supplies up in 10 ns, the HBM pulse at 2 us, run to 4 us | fails, flag_delay_ns |
 | model | the block benches of bench/model at the corner, the fit, the model in Icarus and the trigger ramp on the whole circuit | trigger_err_mv |
