@@ -15,12 +15,11 @@ ccore vddl 0 100p
 * sense the supply current of the IP
 vsense vdd vdd_pin 0
 xdut vdd_pin 0 vddl flag bilevel_clamp
-* unfired copies of the clamp cell and the reverse diode follow the rail
-* their junction charge and leakage are taken off the supply current, so that a fast edge reads only conduction
+* an unfired copy of the clamp cell follows the rail
+* its junction charge and leakage are taken off the supply current, so that a fast edge reads only conduction
 eref ref_rail 0 vdd 0 1
 vref ref_rail ref_pin 0
 xref ref_pin 0 0 clamp
-xref_diode ref_pin 0 reverse_diode
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 

@@ -11,6 +11,8 @@ crail vdd 0 100p
 rcore vddl 0 10
 ccore vddl 0 100p
 xdut vdd 0 vddl flag bilevel_clamp
+* the reverse diode of the drawn top, which the whole-clamp benches leave out
+xrev vdd 0 reverse_diode
 xload flag_b flag vddl 0 sg13g2_inv_1
 cflag flag 0 20f
 

@@ -35,27 +35,24 @@ proc device {type params x y} {
 load flag -silent
 box values 0 0 0 0
 
-# set the rows, the output column, the keeper and the Metal2 track between the rows
+# set the rows, the buffer columns and the Metal2 track between the rows
 set pmos_y 4.0
-set columns {7.7}
-set keeper_x 4.5
+set columns {3.1 5.4 7.7}
 set wire_y 1.8
 
-# set the gate contact offsets of the output devices, as the generator draws them
-set nmos_gate {0.815 1.105}
-set pmos_gate {1.195 1.485}
+# set the gate contact offsets of the buffer devices, as the generator draws them
+set nmos_gate {0.445 0.735 0.445 0.735 0.815 1.105}
+set pmos_gate {0.635 0.925 0.635 0.925 1.195 1.485}
 
-# place the down-shifter, its load above it, the keeper and the output column
+# place the down-shifter, its load above it and the buffer columns
 # Source and drain vias are left out wherever the strip is wired on Metal1,
 # because every unwired Metal2 stub of the generator is below the minimum area.
 puts "flag: placing devices"
-set weak {w 0.15 l 2 nf 1 m 1 guard 1 viasrc 0 viadrn 0}
 device sg13_hv_nmos {w 1 l 0.45 nf 1 m 1 guard 1 viasrc 0 viadrn 0} 0 0
-device sg13_lv_pmos $weak 0 $pmos_y
-device sg13_lv_pmos $weak $keeper_x $pmos_y
+device sg13_lv_pmos {w 0.15 l 2 nf 1 m 1 guard 1 viasrc 0 viadrn 0} 0 $pmos_y
 set nmos_params {l 0.13 nf 1 m 1 guard 1 viasrc 0 viadrn 0}
 set pmos_params {l 0.13 nf 1 m 1 guard 1 viasrc 0 viadrn 0}
-foreach x $columns nmos_w {1.48} pmos_w {2.24} {
+foreach x $columns nmos_w {0.74 0.74 1.48} pmos_w {1.12 1.12 2.24} {
     device sg13_lv_nmos [dict merge $nmos_params [list w $nmos_w]] $x 0
     device sg13_lv_pmos [dict merge $pmos_params [list w $pmos_w]] $x $pmos_y
 }
@@ -65,15 +62,13 @@ set cap_x 2.9
 set cap_y 8.6
 device cap_cmim {w 4 l 4} $cap_x $cap_y
 
-# merge the PMOS wells, all on VDDL
+# merge the buffer wells, all on VDDL
 puts "flag: wiring"
 rect nwell 1.875 1.83 8.925 6.17
 
 # tie the sources to their rings
 rect metal1 -0.9 -0.1 -0.54 0.1
-foreach x [list 0 $keeper_x] {
-    rect metal1 [expr {$x - 1.7}] [expr {$pmos_y - 0.17}] [expr {$x - 1.13}] [expr {$pmos_y + 0.17}]
-}
+rect metal1 -1.7 [expr {$pmos_y - 0.17}] -1.13 [expr {$pmos_y + 0.17}]
 foreach x $columns {
     rect metal1 [expr {$x - 0.74}] -0.2 [expr {$x - 0.38}] 0.0
     rect metal1 [expr {$x - 0.74}] [expr {$pmos_y + 0.1}] [expr {$x - 0.38}] [expr {$pmos_y + 0.3}]
@@ -86,17 +81,15 @@ foreach x $columns {
     set previous [expr {$x + 0.84}]
 }
 set previous 1.8
-foreach left [list [expr {$keeper_x - 1.8}] [expr {[lindex $columns end] - 0.84}]] right [list [expr {$keeper_x + 1.8}] {}] {
-    rect metal1 $previous [expr {$pmos_y + 0.1}] $left [expr {$pmos_y + 0.3}]
-    set previous $right
+foreach x $columns {
+    rect metal1 $previous [expr {$pmos_y + 0.1}] [expr {$x - 0.84}] [expr {$pmos_y + 0.3}]
+    set previous [expr {$x + 0.84}]
 }
 
-# widen the load and keeper drain strips to the minimum Metal1 area
+# widen the load drain strip to the minimum Metal1 area
 # The generator's own vias on this 0.15 um device leave its strips 0.16 um from the gate contacts (M1.b), so they are drawn here.
-foreach x [list 0 $keeper_x] {
-    rect metal1 [expr {$x + 1.13}] [expr {$pmos_y - 0.17}] [expr {$x + 1.46}] [expr {$pmos_y + 0.17}]
-    rect via1 [expr {$x + 1.2}] [expr {$pmos_y - 0.1}] [expr {$x + 1.4}] [expr {$pmos_y + 0.1}]
-}
+rect metal1 1.13 [expr {$pmos_y - 0.17}] 1.46 [expr {$pmos_y + 0.17}]
+rect via1 1.2 [expr {$pmos_y - 0.1}] 1.4 [expr {$pmos_y + 0.1}]
 rect via1 -1.42 [expr {$pmos_y - 0.1}] -1.22 [expr {$pmos_y + 0.1}]
 
 # take the load gate down to the down-shifter ring
@@ -107,14 +100,13 @@ rect via1 -0.89 0.99 -0.69 1.19
 # extend the down-shifter's spare gate contact to the minimum area
 rect metal2 -0.115 0.575 0.115 1.4
 
-# run SHIFT from the down-shifter drain to the load and keeper drains and the output gate
+# run SHIFT from the down-shifter drain to the load drain and the first gate
 rect via1 0.335 0.1 0.535 0.3
 rect metal2 0.335 0.055 0.535 [expr {$wire_y + 0.2}]
 set stack_y 5.6
 rect metal2 1.2 $wire_y 1.4 $stack_y
-rect metal2 [expr {$keeper_x + 1.2}] $wire_y [expr {$keeper_x + 1.4}] [expr {$pmos_y + 0.145}]
 
-# wire the output gates and drains
+# wire the buffer gates and drains
 foreach x $columns {nmos_low nmos_high} $nmos_gate {pmos_low pmos_high} $pmos_gate {
     rect metal2 [expr {$x - 0.1}] $nmos_low [expr {$x + 0.1}] [expr {$pmos_y - $pmos_low}]
     rect metal2 [expr {$x - 0.1}] [expr {-$nmos_high - 0.465}] [expr {$x + 0.1}] [expr {-$nmos_low}]
@@ -126,15 +118,12 @@ foreach x $columns {nmos_low nmos_high} $nmos_gate {pmos_low pmos_high} $pmos_ga
     rect metal2 [expr {$x - 0.1}] [expr {$pmos_y + $pmos_low}] [expr {$x + 0.1}] [expr {$pmos_y + $pmos_high + 0.465}]
 }
 
-# drive the output gate from SHIFT
-rect metal2 0.335 $wire_y [expr {[lindex $columns end] + 0.1}] [expr {$wire_y + 0.2}]
-
-# feed EOS_FLAG back to the keeper gate above the PMOS row
-set last [lindex $columns end]
-set feedback_y 6.6
-rect metal2 [expr {$keeper_x - 0.1}] [expr {$pmos_y + 0.16}] [expr {$keeper_x + 0.1}] [expr {$feedback_y + 0.2}]
-rect metal2 [expr {$keeper_x - 0.1}] $feedback_y [expr {$last + 0.53}] [expr {$feedback_y + 0.2}]
-rect metal2 [expr {$last + 0.33}] [expr {$pmos_y + 0.345}] [expr {$last + 0.53}] [expr {$feedback_y + 0.2}]
+# drive each gate from the stage before
+set previous 0.335
+foreach x $columns {
+    rect metal2 $previous $wire_y [expr {$x + 0.1}] [expr {$wire_y + 0.2}]
+    set previous [expr {$x + 0.33}]
+}
 
 # drop the capacitor bottom plate to SHIFT
 # The stack stays 0.81 um clear of the MIM, which Magic's rule set asks for (MIM.i).
@@ -158,6 +147,7 @@ puts "flag: labelling ports"
 rect metal2 -0.2 -1.8 0.2 -0.575
 pin GATE metal2 -0.2 -1.8 0.2 -1.4
 pin VDDL metal2 -1.42 6.0 -1.22 7.0
+set last [lindex $columns end]
 pin EOS_FLAG metal2 [expr {$last + 0.33}] 2.5 [expr {$last + 0.53}] 3.5
 rect metal2 4.05 -0.7 4.45 -0.3
 rect via1 4.15 -0.6 4.35 -0.4
