@@ -24,10 +24,10 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* cap the step at 0.2 us, tie floating nodes through 100 Gohm and tighten reltol, because the solver otherwise stops on the regeneration of the pair
+* tie floating nodes through 100 Gohm and tighten reltol, because the solver otherwise stops on the regeneration of the pair
 * reltol=1e-3 stopped one mismatch sample in 150 on the drawn leaves
-* allow 200 iterations a time point and integrate with the trapezoidal rule, because gear stopped 1 to 2 of 30 samples at ss_cold
-* on the reverse diode's junction as the pair regenerated
+* allow 200 iterations a time point, integrate with the trapezoidal rule and cap the step at 0.1 us, because with gear or a 0.2 us cap
+* the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold, and the model bench's ramp at tt, as the pair regenerated
 option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
 
 * save the supply current
@@ -36,7 +36,7 @@ save i(vsense)
 * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
 * 16 mA is well past the 10 mA that figures.tcl reads
 stop when i(vsense) > 16m
-tran 1u 5.5m 0 0.2u
+tran 1u 5.5m 0 0.1u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)

@@ -23,8 +23,8 @@ set wr_singlescale
 set wr_vecnames
 
 * tie floating nodes through 100 Gohm and tighten reltol, as in the trigger bench
-* allow 200 iterations a time point and integrate with the trapezoidal rule, because gear stopped 1 to 2 of 30 samples at ss_cold
-* on the reverse diode's junction as the pair regenerated
+* allow 200 iterations a time point, integrate with the trapezoidal rule and cap the step at 0.1 us, because with gear or a 0.2 us cap
+* the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold, and the model bench's ramp at tt, as the pair regenerated
 option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
 
 * ramp at both ends of the temperature range, at this corner's process and passives
@@ -41,7 +41,7 @@ foreach name $names
 
   * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
   stop when i(vsense) > 16m
-  tran 1u 5.5m 0 0.2u
+  tran 1u 5.5m 0 0.1u
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)
