@@ -24,11 +24,10 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* tie floating nodes through 100 Gohm and tighten reltol, because the solver otherwise stops on the regeneration of the pair
-* reltol=1e-3 stopped one mismatch sample in 150 on the drawn leaves
-* allow 200 iterations a time point, integrate with the trapezoidal rule and cap the step at 0.1 us, because with gear or a 0.2 us cap
-* the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold, and the model bench's ramp at tt, as the pair regenerated
-option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point and cap the step at 0.1 us
+* with a 0.2 us cap, reltol=1e-4 or the trapezoidal rule the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold or ff_cold
+* as the pair regenerated, each setting on other samples
+option rshunt=1e11 itl4=200
 
 * save the supply current
 save i(vsense)

@@ -22,10 +22,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tie floating nodes through 100 Gohm and tighten reltol, as in the trigger bench
-* allow 200 iterations a time point, integrate with the trapezoidal rule and cap the step at 0.1 us, because with gear or a 0.2 us cap
-* the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold, and the model bench's ramp at tt, as the pair regenerated
-option rshunt=1e11 reltol=1e-4 itl4=200 method=trap
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point and cap the step at 0.1 us, as in the trigger bench
+option rshunt=1e11 itl4=200
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

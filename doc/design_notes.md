@@ -45,7 +45,7 @@ A flag with hysteresis on SHIFT was tried: a second weak sg13_lv load unit, gate
 
 ## Solver stops on the reverse diode
 
-With the reverse diode in the whole clamp, gear integration stopped the solver as the pair regenerated, and ngspice named the diodevss_4kv instance: 4 of 30 hold samples at tt (also with a 0.05 us step cap) and 1 to 2 of 30 trigger samples at ss_cold (also with a 0.1 us step cap, a 1e-11 S gmin or the trapezoidal rule with reltol 1e-4 on one sample of thirty in another set). The kit's diode has a 200 ohm per unit area series resistance and 66 fF of junction, a node of about 0.2 ps. The trapezoidal rule ran all 30 hold samples at tt, and with reltol 1e-4 all 30 trigger samples at ss_cold (`signoff sim signoff/bilevel_clamp.toml hold --corner tt --samples 30` and `trigger --corner ss_cold --samples 30` on copies, drawn leaves, with the trial flag of the note above), so the trigger, trigger_temp and hold decks now use it. In the clean-clone run it still stopped 4 of 150 trigger samples (at tt) and the model bench's trigger ramp at tt, so the rule moves the stops rather than removing them. The seeds are fixed, so a stop repeats on the same sample until the deck or the netlist changes.
+With the reverse diode in the whole clamp, gear integration stopped the solver as the pair regenerated, and ngspice named the diodevss_4kv instance: 4 of 30 hold samples at tt (also with a 0.05 us step cap) and 1 to 2 of 30 trigger samples at ss_cold (also with a 0.1 us step cap, a 1e-11 S gmin or the trapezoidal rule with reltol 1e-4 on one sample of thirty in another set). The kit's diode has a 200 ohm per unit area series resistance and 66 fF of junction, a node of about 0.2 ps. The trapezoidal rule ran all 30 hold samples at tt, and with reltol 1e-4 all 30 trigger samples at ss_cold (`signoff sim signoff/bilevel_clamp.toml hold --corner tt --samples 30` and `trigger --corner ss_cold --samples 30` on copies, drawn leaves, with the trial flag of the note above), so the hold deck now uses it. In the clean-clone run it still stopped 4 of 150 trigger samples (at tt) and the model bench's trigger ramp at tt, so the rule moves the stops rather than removing them. With the diode out of the whole clamp, the trapezoidal rule with a 0.1 us cap still stopped 2 of 30 trigger samples at ff_cold, and the trigger and trigger_temp ramps now run with gear at reltol=1e-3, 200 iterations a time point and a 0.1 us cap, which ran those two samples and the model bench's ramp at tt. The seeds are fixed, so a stop repeats on the same sample until the deck or the netlist changes.
 
 The stops repeat on fixed seeds, so the clean-clone run would fail the locked trigger_mismatch row on whichever samples stop. The whole-clamp benches therefore leave the reverse diode out: spice/bilevel_clamp.sp wires the four other leaves, the drawn top (spice/bilevel_clamp_top.sp and signoff/bilevel_clamp_top.toml) and the hbm_negative bench carry the diode, and the supply-edge benches take off an unfired copy of the clamp cell alone. The diode changed the leakage at ff_hot by 0.006 uA and the edge peak at ff_hot by under 0.001 mA when it was in the whole clamp (see Reverse diode above), so the rows it leaves are those of the drawn circuit within those figures. This stays listed in signoff/pending until the stops are mended.
 
