@@ -69,7 +69,7 @@ Figures from the clean-clone sign-off run of 2026-12-25, with a trial flag (a ke
 | hbm_negative_clamp | min -2.0 V | -0.858 | -0.931 | -0.744 | -0.93 | -0.743 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners except three that the changes after it mend. The trial flag let EOS_FLAG reach 0.1225 V at ss_cold during power-up (function), and the restored flag gives 0 failed steps at all five corners. The reverse diode's junction stopped the solver in 4 of 150 trigger samples and in the model bench's trigger ramp at tt (trigger_mismatch, trigger_mismatch_high, model_trigger), and without it in the whole clamp the 30 trigger samples at each corner run through (`signoff sim signoff/bilevel_clamp.toml trigger --corner C --samples 30`, drawn leaves). The hold over mismatch ran in 148 of 150 samples, with mean less 3 sigma at least 3.94 V (ff_cold and ff_hot) and mean plus 3 sigma at most 4.39 V (ss_cold). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners except three that the changes after it mend. The trial flag let EOS_FLAG reach 0.1225 V at ss_cold during power-up (function), and the restored flag gives 0 failed steps at all five corners. The solver stopped in 4 of 150 trigger samples, on the reverse diode's junction, and in the model bench's trigger ramp at tt (trigger_mismatch, trigger_mismatch_high, model_trigger). The whole-clamp benches now leave the diode out and the trigger ramps run with gear at reltol=1e-3 and a 0.1 us cap, which ran the samples that had stopped and the model ramp at tt; a run of all 150 trigger samples with that deck had not finished when this table was written (doc/design_notes.md, Solver stops on the reverse diode). The hold over mismatch ran in 148 of 150 samples, with mean less 3 sigma at least 3.94 V (ff_cold and ff_hot) and mean plus 3 sigma at most 4.39 V (ss_cold). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
 
 The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typical and maximum of every row from the last sign-off run, and plots of the main benches. `make datasheet` writes it, and `make datasheet PLOTS=0` rewrites the text alone.
 
