@@ -3,7 +3,7 @@
 .include ../spice/bilevel_clamp.sp
 
 * fire the pair at 5.2 V, then ramp down at 1 V/ms to 3.0 V
-* a pair still on at 3.0 V reads a hold of 3.0 V, which fails every hold row, so the ramp stops there
+* a pair still on at 3.0 V reads a hold of 3.0 V, which fails the rows hold and hold_supply (at least 3.75 V), so the ramp stops there
 * one clamp on a 0.1 ohm source, one through 10 ohm, each rail with 100 pF
 * the 0.1 ohm bounds the current as the pair regenerates, which otherwise stops the solver in a few mismatch samples
 vstiff stiff_src 0 pwl(0 0 100u 5.2 120u 5.2 2.32m 3.0)
