@@ -4,6 +4,7 @@
 
 * fire the pair at 5.2 V, then ramp down at 1 V/ms to 3.0 V
 * a pair still on at 3.0 V reads a hold of 3.0 V, which fails the rows hold and hold_supply (at least 3.75 V), so the ramp stops there
+* the run ends earlier, once the rails fall and both clamps are under 1 mA, a tenth of the 10 mA that figures.tcl reads
 * one clamp on a 0.1 ohm source, one through 10 ohm, each rail with 100 pF
 * the 0.1 ohm bounds the current as the pair regenerates, which otherwise stops the solver in a few mismatch samples
 vstiff stiff_src 0 pwl(0 0 100u 5.2 120u 5.2 2.32m 3.0)
@@ -12,6 +13,8 @@ rstiff stiff_src stiff 0.1
 cstiff stiff 0 100p
 rsrc src vdd 10
 crail vdd 0 100p
+* marks the falling ramp, so the stop below cannot fire on the rise before the pair fires
+vfall fall 0 pwl(0 0 150u 0 151u 1)
 
 * core supplies with their rail capacitance, and the flag loads
 * give each clamp its own core supply, because a shared VDDL couples one flag stage's release into the other and stops the solver
@@ -38,13 +41,16 @@ set wr_singlescale
 set wr_vecnames
 
 * tie floating nodes through 100 Gohm and allow 200 iterations a time point
-* with a 0.2 us step cap the solver stopped in 4 to 6 of 150 mismatch samples on the drawn leaves, and at one corner of the drawn top, as the pair let go
-* integrate with the trapezoidal rule, because gear stopped 4 of 30 samples at tt on the reverse diode's junction as the pair fired
+* integrate with the trapezoidal rule; in the clean-clone sign-off it stopped the solver in 11 of 155 runs as the pair fired or let go,
+* and gear at reltol 1e-4 stopped 10 of the first 97 (doc/design_notes.md, Solver stops at the pair's switching)
 option rshunt=1e11 itl4=200 method=trap
 
 * save the rails and the supply currents
-save v(stiff) v(vdd)
+save v(stiff) v(vdd) v(fall)
 save i(vsense) i(vsense_sup)
+
+* stop once both clamps have let go on the falling ramp
+stop when v(fall) > 0.5 when i(vsense) < 1m when i(vsense_sup) < 1m
 
 * cap the step at 0.1 us
 tran 1u 2.32m 0 0.1u

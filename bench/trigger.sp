@@ -24,10 +24,10 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* tie floating nodes through 100 Gohm, allow 200 iterations a time point and cap the step at 0.1 us
-* with a 0.2 us cap, reltol=1e-4 or the trapezoidal rule the ramp stopped the solver in 1 to 2 of 30 samples at ss_cold or ff_cold
-* as the pair regenerated, each setting on other samples
-option rshunt=1e11 itl4=200
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.1 us
+* at reltol 1e-3 the ramp stopped the solver in 1 of 155 runs of the clean-clone sign-off (ff_hot, sample 28) as the pair began
+* to regenerate; with a 0.2 us cap, reltol=1e-4 or the trapezoidal rule had stopped 1 to 2 of 30 samples at ss_cold or ff_cold
+option rshunt=1e11 itl4=200 reltol=1e-4
 
 * save the supply current
 save i(vsense)

@@ -22,8 +22,8 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tie floating nodes through 100 Gohm, allow 200 iterations a time point and cap the step at 0.1 us, as in the trigger bench
-option rshunt=1e11 itl4=200
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.1 us, as in the trigger bench
+option rshunt=1e11 itl4=200 reltol=1e-4
 
 * ramp at both ends of the temperature range, at this corner's process and passives
 set names = ( trigger_temp_cold trigger_temp_hot )

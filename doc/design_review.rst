@@ -317,8 +317,8 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
    * - W3
      - At ff_hot the hold's mean less three sigma is 3.63 V, and 4 to 7 of the 150 sign-off hold samples stop the solver, so hold_mismatch is not measured.
      - a 3 sigma part holds the clamp on at ff_hot
-     - The split cut raises the hold at ff_hot to about 4.0 V. The solver stops are treated in doc/design_notes.md (Solver stops follow the flag's buffer).
-     - rows hold_mismatch and hold_mismatch_high on 30 samples at every corner; make mc.
+     - The split cut raises the hold at ff_hot to about 4.0 V. The solver stops are not mended: doc/design_notes.md (Solver stops follow the flag's buffer, and Solver stops at the pair's switching) records the analysis and the settings tried, and the hold mismatch rows stay in signoff/pending with the figures of the samples that ran.
+     - rows hold_mismatch and hold_mismatch_high on 30 samples at every corner; make mc was not rerun on the final leaves (pending row mc_100).
    * - W4
      - A step 0.3 V above the trigger takes 200 to 407 ns to reach 10 mA, and 250 to 800 V pulses on a live rail leave 5.23 to 5.74 V at 50 ns.
      - out of reach with this topology
@@ -333,12 +333,12 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - The review table quoted figures of the first cut beside rows whose figures had moved.
      - a reader takes old figures for current ones
      - Each section of this table now names the circuit its figures belong to, and the results table of the README holds the current figures.
-     - make crossings and make mc on the final drawn leaves, recorded in doc/design_notes.md.
+     - make crossings and make mc on the final drawn leaves; neither was rerun, and both stay in signoff/pending (crossing_ff_wcs_hot, crossing_ss_bcs_cold, mc_100).
    * - W7
      - make sim CORNER=tt TEMP=27 ended "4 of 14 benches failed", two of them for rows already listed, and the model's thyristor_fire bench stopped the solver on the schematic leaves.
      - the first command fails for a new user
-     - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses; the stops are mended at their cause (doc/design_notes.md).
-     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on a clean clone.
+     - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses. The stops are not mended at their cause; the trigger ramps now run with gear at reltol 1e-4 and the hold ramp ends once both clamps let go (doc/design_notes.md, Solver stops at the pair's switching).
+     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on a clean clone; neither was run on the final leaves.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -49,6 +49,22 @@ With the reverse diode in the whole clamp, gear integration stopped the solver a
 
 The stops repeat on fixed seeds, so the clean-clone run would fail the locked trigger_mismatch row on whichever samples stop. The whole-clamp benches therefore leave the reverse diode out: spice/bilevel_clamp.sp wires the four other leaves, the drawn top (spice/bilevel_clamp_top.sp and signoff/bilevel_clamp_top.toml) and the hbm_negative bench carry the diode, and the supply-edge benches take off an unfired copy of the clamp cell alone. The diode changed the leakage at ff_hot by 0.006 uA and the edge peak at ff_hot by under 0.001 mA when it was in the whole clamp (see Reverse diode above), so the rows it leaves are those of the drawn circuit within those figures. This stays listed in signoff/pending until the stops are mended.
 
+## Solver stops at the pair's switching
+
+The clean-clone CI run of the split cut (36.5 minutes on 8 cores) ended SIGNOFF FAIL on the whole clamp: ngspice stopped 11 of the 155 hold runs, the nominal run at ss_cold among them (a locked row), and 1 of the 155 trigger runs (ff_hot, sample 28). Every stop read "timestep = 1.25e-19", one eighth of ngspice's smallest step, so the Newton iteration failed at every step size down to 1e-18 s from the last accepted point. With `set ngdebug` the rejected iterations of the ss_cold hold have NaN on the first node checked, so a device evaluation gives NaN near the switching, and a smaller step does not help. Sparse 1.3 in place of KLU stopped both cases that were tried. The kit's r3_cmc resistors run with self-heating off, which ties their thermal node with 1e6, so they are not a floating node. At the trigger stop (4.5642 V, 0.38 mA) GATE was at 0.35 V and SHIFT still at 1.31 V, so that stop comes before the flag switches. The hold stops come as the pair fires on the 0.1 ohm rail (near 90 us) or lets go on the 10 ohm rail (near 1.15 ms).
+
+On trigger sample 28 at ff_hot, gear at reltol 1e-3 stopped with 200 or 1000 iterations a time point and with a 1e-11 S gmin. The trapezoidal rule, reltol 1e-4, a 0.05 us cap, backward Euler, a 1 ohm source, no 100 Gohm shunt and the flag left out each ran it. On the ss_cold hold and sample 10 of ff_cold, gear, gear at reltol 1e-4 and the trapezoidal rule at reltol 1e-4 each ran both. Across the whole set, gear at reltol 1e-4 on the hold stopped 10 of the first 97 runs, the nominal ss_cold among them, against 11 of 155 for the trapezoidal rule. These runs were made from the sign-off run's decks, on the drawn leaves.
+
+A ladder was then built that ran a stopped deck again with backward Euler, then with the trapezoidal rule at reltol 1e-4, as a command bench. It ran every trigger sample and all but one hold sample. But signoff voids a run whose command prints an ngspice stop, as its rule for decks says ("any ngspice error voids a run"). A run that takes its figure from the second setting is a run that stopped, so the ladder was dropped.
+
+The decks now are:
+- The trigger and trigger_temp ramps run with gear at reltol 1e-4, as the tool notes advise for SG13G2.
+- The hold ramp keeps the trapezoidal rule. It now stops once both clamps are under 1 mA on the falling ramp, a tenth of the 10 mA that the figure reads, which shortens the nominal run at ss_cold from 2.32 ms to 1.02 ms of ramp. The hold reads 4.32312 V there either way.
+
+With these decks (`signoff sim` of trigger and trigger_temp, hold and the top's and the resistor configuration's trigger and hold, drawn leaves), every nominal run went through at every corner of the three configurations. The trigger ramp at reltol 1e-4 ran all 155 runs of the whole clamp (nominal and 30 samples at each of the five corners), sample 28 at ff_hot included, and the model bench's ramp ran at all five corners (model_trigger -2.2 to 26 mV). The trigger read within 0.2 mV of the reltol 1e-3 figures at the nominal corners (4.6425 V at tt, 4.5803 V at ff_hot).
+
+The hold mismatch rows stay in signoff/pending. Their stops follow the sample and the deck, as the notes above record.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
