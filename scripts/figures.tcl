@@ -257,6 +257,11 @@ proc release {} {
     figure live_1kv_50ns_v [dict get $lives release_1000]
 }
 
+# The 1 kV pulse alone, for its mismatch, read at the same point as in release
+proc live_hbm {} {
+    figure live_1kv_50ns_v [value_at [column vrail] [expr {1e-6 + 50e-9}]]
+}
+
 # Settle against the leakage of a slow reference ramp. A clamp that stays on
 # reads its full current this way, where two samples of one run would cancel.
 proc quiet {bench top {gate ""}} {
@@ -447,6 +452,7 @@ bench edges {
     edges_5ns     {vrail iclamp vflag vcore}
     edges_over1ns {vrail iclamp vflag vcore}
 } edges
+bench live_hbm     {live_hbm {vrail iclamp}} live_hbm
 bench step         {step {vrail iclamp vset}} step
 bench leak         {leak {irail}} leak
 bench function     {function {vrail iclamp vflag vcore}} function

@@ -196,6 +196,14 @@ refuse release_missing [list release {*}[lrepeat 5 $early] no_such.dat] {no data
 refuse release_garbled [list release garbled.dat {*}[lrepeat 5 $early]] {abc is not a number}
 refuse release_five_files [list release {*}[lrepeat 5 $early]] {usage}
 
+# The 1 kV pulse alone, read at 50 ns into the pulse, between two samples, not at its peak
+expect live_hbm_early live_hbm [list $early] {live_1kv_50ns_v 4.4}
+expect live_hbm_late live_hbm [list $late] {live_1kv_50ns_v 4.5}
+refuse live_hbm_short {live_hbm live_hbm_short.dat} {live_hbm_short.dat span .* do not reach}
+refuse live_hbm_missing {live_hbm no_such.dat} {no data file}
+refuse live_hbm_garbled {live_hbm garbled.dat} {abc is not a number}
+refuse live_hbm_two_files [list live_hbm $early $late] {usage}
+
 # Supply edges
 expect ramp_fast ramp_fast {ramp_fast.dat quiet_ref.dat} {ipeak_ma 2 settle_na 450}
 expect ramp_slow ramp_slow {ramp_slow.dat quiet_ref_high.dat} {ipeak_ma 4 settle_na -100}

@@ -63,7 +63,20 @@ The decks now are:
 
 With these decks (`signoff sim` of trigger and trigger_temp, hold and the top's and the resistor configuration's trigger and hold, drawn leaves), every nominal run went through at every corner of the three configurations. The trigger ramp at reltol 1e-4 ran all 155 runs of the whole clamp (nominal and 30 samples at each of the five corners), sample 28 at ff_hot included, and the model bench's ramp ran at all five corners (model_trigger -2.2 to 26 mV). The trigger read within 0.2 mV of the reltol 1e-3 figures at the nominal corners (4.6425 V at tt, 4.5803 V at ff_hot).
 
-The hold mismatch rows stay in signoff/pending. Their stops follow the sample and the deck, as the notes above record.
+The hold mismatch rows stay in signoff/pending. In the clean-clone run with these decks, 9 of the 150 hold samples stopped (7 at ff_cold, 1 at ss_hot, 1 at tt) and no nominal run did.
+
+Most of those stops have a cause in the circuit. Sample 10 at ff_cold was rerun from its sign-off deck with the flag's nodes saved. It stopped as the 10 ohm clamp let go at 9.4 mA, with GATE at 0.68 V falling by 0.08 mV per 0.1 us. SHIFT, BUF1 and BUF2 all sat at 0.66 to 0.70 V, half of VDDL, and EOS_FLAG was falling through 0.73 V. So the three inverters were all in their high-gain region at once, driven by an input that barely moved.
+
+The reason is that the flag trips where the clamp holds. MSHIFT and the clamp are both sg13_hv NMOS. MSHIFT (1 um) meets the few uA of MLOAD at about the same current density as the clamp's 1600 um at 10 mA, so GATE in the hold state is the flag's own threshold, and EOS_FLAG is undecided while the clamp holds.
+
+A schematic probe made MSHIFT eight times wider (w=8u), so that the flag trips at a lower GATE (`signoff sim signoff/bilevel_clamp.toml hold --corner ff_cold --samples 30 --schematic` on a copy):
+
+| flag | hold runs stopped at ff_cold, of 31 | stops as the pair let go | stops as it fired |
+|---|---|---|---|
+| as drawn (MSHIFT 1 um) | 8 | 7 | 1 |
+| MSHIFT 8 um | 3 | 0 | 3 |
+
+The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. It needs the flag redrawn, because the 8 um device does not fit the drawn row. It also needs the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows checked again, because a wider MSHIFT adds drain capacitance on SHIFT and a lower threshold lets a coupled GATE reach it sooner. The flag is not changed yet. The stops as the pair fires on the 0.1 ohm rail remain with the wider MSHIFT.
 
 ## MP leaks at ff_hot
 
