@@ -308,7 +308,7 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - Fast MOS at 125 C with typical passives: the hold is about 3.52 V on a 10 ohm supply, so after a 1 kV pulse on a live 3.6 V rail the clamp stays at 5.8 mA, and after 10 us at 4.5 V at 7.1 mA. The locked corners pair fast MOS with bcs passives, where the rhigh and MOS terms cancel.
      - a clamp that stays on at a live supply at the typical resistor corner
      - The cut is split: MCUT (twice the string current) serves MFB alone and sets the DC hold, and MCUTB serves MFBB through a diode-connected MKD into 0.6 pF behind 270 kohm (CKICK, RKICK), which holds MBOOST on through an HBM pulse and then ends. RBOOST is 350 um. The rhigh term of the hold is not cut (doc/design_notes.md, Release over the rhigh spread).
-     - signoff/bilevel_clamp_resistors.toml at ff_typ_hot: release, dc_release, hold and quiet-edge rows met (hold 3.76 V). ff_wcs_hot (hold 3.56 V) and ss_bcs_cold (trigger 5.18 V) stay listed as crossing rows.
+     - signoff/bilevel_clamp_resistors.toml at ff_typ_hot: release, dc_release, hold and quiet-edge rows met (hold 3.76 V). ff_wcs_hot (hold 3.57 V) and ss_bcs_cold (trigger 5.21 V) stay listed as crossing rows (clean-clone run of commit e7c0b39).
    * - W2
      - A zap of VSS against VDD leaves the unpowered rail at -6.72 V at 50 ns at tt, because the PSP model makes the clamp's drain junctions linear above 2 mA.
      - no modelled reverse path
@@ -333,12 +333,12 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - The review table quoted figures of the first cut beside rows whose figures had moved.
      - a reader takes old figures for current ones
      - Each section of this table now names the circuit its figures belong to, and the results table of the README holds the current figures.
-     - make crossings and make mc on the final drawn leaves; neither was rerun, and both stay in signoff/pending (crossing_ff_wcs_hot, crossing_ss_bcs_cold, mc_100).
+     - The benches of make crossings, run on the final drawn leaves (doc/design_notes.md, Resistor crossings). make mc was not rerun on them (pending row mc_100).
    * - W7
      - make sim CORNER=tt TEMP=27 ended "4 of 14 benches failed", two of them for rows already listed, and the model's thyristor_fire bench stopped the solver on the schematic leaves.
      - the first command fails for a new user
      - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses. The stops are not mended at their cause; the trigger ramps now run with gear at reltol 1e-4 and the hold ramp ends once both clamps let go (doc/design_notes.md, Solver stops at the pair's switching).
-     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on a clean clone; neither was run on the final leaves.
+     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on clean clones of commit e7c0b39 (schematic leaves). Both mark the listed misses (level_speed, live_pulse_clamp) as listed, and both still fail: at tt 1 of 30 trigger samples and 2 of 30 hold samples stopped the solver (2 of 17 benches failed), at ss_cold 1 of 30 hold samples (1 of 17). The model bench ran at both.
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -355,5 +355,5 @@ Review of the plan beyond the specification
    * - X1
      - At fast MOS and 125 C the hold is 3.79, about 3.52 and 3.38 V at bcs, typical and wcs rhigh, while a shift of the whole detector has about 0.18 V of room.
      - the plan's requirement did not close
-     - The split cut with its kick raises the hold without shifting the trigger, because the unpowered HBM rail no longer rests on the DC cut: 4.0, 3.76 and 3.56 V at bcs, typical and wcs. Typical is met; the rhigh term (0.45 V) is not cut, and three attempts on it are recorded.
+     - The split cut with its kick raises the hold without shifting the trigger, because the unpowered HBM rail no longer rests on the DC cut: 4.03, 3.76 and 3.57 V at bcs, typical and wcs (clean-clone run of commit e7c0b39). Typical is met; the rhigh term (0.45 V) is not cut, and three attempts on it are recorded.
      - signoff/bilevel_clamp_resistors.toml, rows at ff_typ_hot and the crossing rows at ff_wcs_hot and ss_bcs_cold.

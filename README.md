@@ -22,29 +22,29 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the clean-clone sign-off run of 2026-12-25, with a trial flag (a keeper and one inverter, since restored) and the reverse diode in the whole clamp (since moved to the top), on the five drawn leaves, extracted.
+Figures from the clean-clone sign-off run of 2026-12-25 (commit e7c0b39, 21 minutes on 8 cores), on the four drawn leaves of the whole clamp, extracted.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | trigger | min 4.0, max 5.0 V | 4.64 | 4.73 | 4.71 | 4.51 | 4.58 |
-| trigger_mismatch | min 4.0 V |  |  |  |  |  |
+| trigger_mismatch | min 4.0 V | 4.61 to 4.66 | 4.7 to 4.74 | 4.67 to 4.73 | 4.48 to 4.53 | 4.53 to 4.6 |
 | hbm_clamp | max 5.0 V | 3 | 3.23 | 3.46 | 2.75 | 3.01 |
-| hbm_peak | max 6.5 V (stretch) | 7.76 | 8.01 | 8.28 | 7.3 | 7.66 |
-| quiet_fast_peak | max 5 mA | 0.031 | 0.0225 | 0.039 | 0.033 | 0.259 |
-| quiet_fast_settle | min -100, max 100 nA | 0.485 | -0.0369 | 2.62 | 0.081 | 0.0658 |
+| hbm_peak | max 6.5 V (stretch) | 7.76 | 8.02 | 8.28 | 7.3 | 7.66 |
+| quiet_fast_peak | max 5 mA | 0.0311 | 0.0225 | 0.039 | 0.033 | 0.259 |
+| quiet_fast_settle | min -100, max 100 nA | 0.485 | -0.0368 | 2.62 | 0.081 | 0.0659 |
 | quiet_slow_peak | max 5 mA | 5.78e-04 | 1.62e-04 | 1.01e-03 | 8.41e-04 | 3.51e-03 |
-| quiet_slow_settle | min -100, max 100 nA | 0.0492 | 7.55e-04 | 5.78e-03 | 0.0162 | 3.65e-03 |
+| quiet_slow_settle | min -100, max 100 nA | 0.0492 | 8.63e-04 | 5.75e-03 | 0.0162 | 3.69e-03 |
 | quiet_overshoot_peak | max 5 mA | 0.0452 | 0.0285 | 0.0591 | 0.0505 | 0.57 |
 | quiet_overshoot_settle | min -100, max 100 nA | 8.44 | -0.288 | 18.7 | 5.54 | 3.34 |
-| release | max 100 uA | 0.566 | 0.153 | 1.13 | 0.714 | 3.45 |
+| release | max 100 uA | 0.566 | 0.153 | 1.12 | 0.714 | 3.44 |
 | leak_typical | max 0.2 uA | 0.184 |  |  |  |  |
-| leak_fast_hot | max 10 uA |  |  |  |  | 3.72 |
+| leak_fast_hot | max 10 uA |  |  |  |  | 3.71 |
 | function_typical | max 0 | 0 |  |  |  |  |
-| function | max 0 | 0 | 1 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 3.1 | 3.22 | 3.36 | 2.81 | 3.29 |
-| model_trigger | min -60, max 60 mV |  |  |  |  |  |
-| trigger_mismatch_high | max 5.0 V |  |  |  |  |  |
-| trigger_temperature | min -0.1, max 0.1 V | 0.019 | -0.0132 |  | 0.0702 |  |
+| function | max 0 | 0 | 0 | 0 | 0 | 0 |
+| flag_delay | max 20 ns (stretch) | 2.91 | 3.07 | 3.25 | 2.55 | 3.02 |
+| model_trigger | min -60, max 60 mV | 1.97 | 1.08 | 15.9 | -2.24 | 26 |
+| trigger_mismatch_high | max 5.0 V | 4.61 to 4.66 | 4.7 to 4.74 | 4.67 to 4.73 | 4.48 to 4.53 | 4.53 to 4.6 |
+| trigger_temperature | min -0.1, max 0.1 V | 0.019 | -0.0132 |  | 0.0704 |  |
 | hold | min 3.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_max | max 4.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_supply | min 3.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
@@ -52,24 +52,24 @@ Figures from the clean-clone sign-off run of 2026-12-25, with a trial flag (a ke
 | hold_mismatch | min 3.75 V |  |  |  |  |  |
 | hold_mismatch_high | max 4.75 V |  |  |  |  |  |
 | level_speed | max 20 ns | 300 | 339 | 425 | 207 | 269 |
-| edge_peak | max 5 mA | 0.0633 | 0.0721 | 0.0852 | 0.0878 | 1.23 |
+| edge_peak | max 5 mA | 0.0634 | 0.0721 | 0.0852 | 0.0878 | 1.23 |
 | edge_settle | min -100, max 100 nA | 8.45 | -0.288 | 18.7 | 5.54 | 3.34 |
-| edge_flag | max 0.1 | 4.34e-06 | 5.06e-06 | 7.18e-06 | 3.29e-06 | 2.06e-05 |
+| edge_flag | max 0.1 | 5.11e-08 | 5.80e-09 | 5.58e-07 | 5.36e-08 | 1.15e-05 |
 | dc_release_fired | min 4 | 8 | 6 | 6 | 8 | 8 |
-| dc_release_36 | max 100 uA | 0.656 | 0.158 | 1.3 | 0.875 | 3.77 |
-| dc_release_overvoltage | max 100 uA | 0.656 | 0.159 | 1.3 | 0.875 | 3.77 |
-| dc_release_33 | max 100 uA | 0.187 | 0.105 | 0.348 | 0.213 | 1.23 |
-| dc_release_30 | max 100 uA | 0.12 | 0.0651 | 0.165 | 0.144 | 0.533 |
-| dc_release_50ohm | max 100 uA | 0.646 | 0.158 | 1.26 | 0.87 | 3.76 |
+| dc_release_36 | max 100 uA | 0.656 | 0.158 | 1.29 | 0.875 | 3.77 |
+| dc_release_overvoltage | max 100 uA | 0.656 | 0.159 | 1.29 | 0.875 | 3.77 |
+| dc_release_33 | max 100 uA | 0.187 | 0.105 | 0.342 | 0.213 | 1.22 |
+| dc_release_30 | max 100 uA | 0.12 | 0.0651 | 0.159 | 0.144 | 0.527 |
+| dc_release_50ohm | max 100 uA | 0.646 | 0.158 | 1.25 | 0.87 | 3.75 |
 | live_hbm_clamp | max 5.0 V | 3.11 | 3.24 | 3.5 | 2.85 | 3.13 |
 | live_hbm_clamp_mismatch | max 5.0 V | 3.1 to 3.13 | 3.1 to 3.43 | 3.49 to 3.51 | 2.76 to 2.98 | 3.12 to 3.15 |
-| live_pulse_clamp | max 5.0 V | 5.29 | 5.88 | 5.86 | 5.23 | 5.23 |
+| live_pulse_clamp | max 5.0 V | 5.29 | 5.88 | 5.87 | 5.23 | 5.23 |
 | live_hbm_peak | max 6.5 V (stretch) | 7.92 | 8.13 | 8.24 | 7.55 | 7.73 |
 | overvoltage_ripple | max 0.1 V | 1.00e-06 | 0 | 8.30e-05 | 0 | 1.16e-04 |
 | hbm_negative_clamp | min -2.0 V | -0.858 | -0.931 | -0.744 | -0.93 | -0.743 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners except three that the changes after it mend. The trial flag let EOS_FLAG reach 0.1225 V at ss_cold during power-up (function), and the restored flag gives 0 failed steps at all five corners. The solver stopped in 4 of 150 trigger samples, on the reverse diode's junction, and in the model bench's trigger ramp at tt (trigger_mismatch, trigger_mismatch_high, model_trigger). The whole-clamp benches now leave the diode out and the trigger ramps run with gear at reltol=1e-3 and a 0.1 us cap, which ran the samples that had stopped and the model ramp at tt; a run of all 150 trigger samples with that deck had not finished when this table was written (doc/design_notes.md, Solver stops on the reverse diode). The hold over mismatch ran in 148 of 150 samples, with mean less 3 sigma at least 3.94 V (ff_cold and ff_hot) and mean plus 3 sigma at most 4.39 V (ss_cold). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners. The mismatch rows give the mean less and plus three sigma. The trigger ran on all 150 samples. The hold ran in 141 of 150: ngspice stopped 9 samples as the pair let go or fired, 7 of them at ff_cold. In the 141 samples that ran, the hold's mean less 3 sigma is at least 3.94 V (ff_hot) and its mean plus 3 sigma at most 4.39 V (ss_cold), so hold_mismatch and hold_mismatch_high stay listed in signoff/pending. Most of those stops follow the flag, whose threshold on GATE lies at GATE's level in the hold state (doc/design_notes.md, Solver stops at the pair's switching). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
 
 The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typical and maximum of every row from the last sign-off run, and plots of the main benches. `make datasheet` writes it, and `make datasheet PLOTS=0` rewrites the text alone.
 
@@ -112,7 +112,7 @@ model/bilevel_clamp.sv is a real-number SystemVerilog model of the clamp for chi
 make model CORNER=ss TEMP=-40
 ```
 
-This runs the block benches, the fit, the model testbench in Icarus (iverilog -g2012) and the whole-circuit trigger ramp at one corner, and prints the fitted parameters beside the transistors' figures. The testbench reads the trigger and the hold at 10 mA on 1 V/ms ramps and drives a 1 kV HBM current into 100 pF. It fails if EOS_FLAG does not rise and fall, or if any output is unknown. The model's trigger lies within 24 mV of the drawn leaves' at every corner (`signoff sim signoff/bilevel_clamp.toml model --corner C --samples 0`).
+This runs the block benches, the fit, the model testbench in Icarus (iverilog -g2012) and the whole-circuit trigger ramp at one corner, and prints the fitted parameters beside the transistors' figures. The testbench reads the trigger and the hold at 10 mA on 1 V/ms ramps and drives a 1 kV HBM current into 100 pF. It fails if EOS_FLAG does not rise and fall, or if any output is unknown. The model's trigger lies within 26 mV of the drawn leaves' at every corner (model_trigger in the results table).
 
 ## Layout
 
@@ -186,10 +186,11 @@ Every bench in bench/ is a plain ngspice deck that instantiates bilevel_clamp wi
 | trigger | rail ramped at 1 V/ms from a 0.1 ohm source, stopped past the first 10 mA | vtrig_v |
 | trigger_temp | the trigger ramp at -40 C and at 125 C in one deck | vtrig_cold_v, vtrig_hot_v, dvtrig_v |
 | step | the trigger ramp, then a stiff rail stepped in 1 ns from 3.6 V to the trigger plus 0.3 V | vstep_v, fire_ns |
-| hold | rail to 5.2 V, then down at 1 V/ms to 3.0 V, from a 0.1 ohm source and through 10 ohm | vhold_v, vhold_supply_v |
+| hold | rail to 5.2 V, then down at 1 V/ms to 3.0 V, from a 0.1 ohm source and through 10 ohm, ended once both clamps are under 1 mA | vhold_v, vhold_supply_v |
 | hbm | unpowered rail, 1 kV, 10 ns rise, 100 ns flat, 10 ns fall | vrail_50ns_v, vrail_peak_v, fire_ns, vdg_peak_v, ripple_v |
 | hbm_negative | the hbm pulse at -1 kV, so VSS is zapped against VDD | vrail_50ns_v, vrail_min_v, det_vdd_max_v, det_vdd_min_v, gate_vss_max_v, gate_vss_min_v |
 | release | pulses of 250, 400, 600, 800 V and 1 kV on a rail held at 3.6 V through 10 ohm, and 1 kV with VDDL off | iclamp_1us_ua, live_50ns_v, live_peak_v (worst pulse), live_1kv_50ns_v |
+| live_hbm | the release bench's 1 kV pulse with VDDL up, alone and ended at 1.07 us, for the mismatch row | live_1kv_50ns_v |
 | dc_release | 4.4, 4.7, 5.0 and 5.5 V for 10 us through 10 ohm, returned to 3.6 V in 0.1 us and in 10 us, 5.5 V returned to 3.3 and 3.0 V, and the 0.1 us returns through 50 ohm | fired, iclamp_36_ua (worst phase), iclamp_55_36_ua, iclamp_33_ua, iclamp_30_ua, iclamp_50ohm_ua |
 | ramp_fast | 0 to 3.6 V in 10 ns | ipeak_ma, settle_na |
 | ramp_slow | 0 to 3.6 V in 100 us | ipeak_ma, settle_na |

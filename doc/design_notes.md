@@ -78,6 +78,17 @@ A schematic probe made MSHIFT eight times wider (w=8u), so that the flag trips a
 
 The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. It needs the flag redrawn, because the 8 um device does not fit the drawn row. It also needs the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows checked again, because a wider MSHIFT adds drain capacitance on SHIFT and a lower threshold lets a coupled GATE reach it sooner. The flag is not changed yet. The stops as the pair fires on the 0.1 ohm rail remain with the wider MSHIFT.
 
+`make sim CORNER=tt TEMP=27` and `make sim CORNER=ss TEMP=-40 VDD=3.0` were run on clean clones of commit e7c0b39. They run the schematic leaves with 30 samples on the mismatch benches, and took 6 minutes each. Both mark level_speed and live_pulse_clamp as listed misses, and the model bench ran at both. Both still end in a failure from solver stops. At tt, 1 of 30 trigger samples stopped at 4.64 V as the pair began to regenerate, with SHIFT still high, and 2 of 30 hold samples stopped; 2 of 17 benches failed. At ss_cold, 1 of 30 hold samples stopped; 1 of 17 benches failed. make sim counts a listed row that was not measured as a failure, where signoff counts it as open.
+
+## Sign-off run time
+
+The clean-clone CI run took 37 minutes on 8 cores against a 30-minute aim. Most of the time went to the whole clamp's 155 hold, 155 release and 155 trigger runs, each 25 to 30 s of one core. Two of them did more than their rows need:
+
+- The hold ramp ran on to 3.0 V after both clamps had let go. It now ends once both are under 1 mA on the falling ramp.
+- The release bench ran all six pulses to 2.2 us on every mismatch sample, although its one mismatch row, live_hbm_clamp_mismatch, reads the rail 50 ns into the 1 kV pulse alone. That row now reads a bench of its own, live_hbm, which runs the same 1 kV pulse with VDDL up and ends at 1.07 us, in about 5 s. The release bench runs at the five nominal corners only. live_hbm reads 3.2409 V at ss_cold, where the release bench's 1 kV run read 3.24 V.
+
+The reltol of 1e-4 on the trigger ramps adds to their run time. In clean-clone CI runs, the whole clamp's spec check took 1,723 s before these changes, with other simulations sharing the machine, and 912 s after, with none. The whole CI run took 36.5 and 21.4 minutes (the latter at commit e7c0b39).
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
@@ -140,6 +151,18 @@ After the edge fix, `make crossings` was run again on every bench at ff_wcs_hot,
 | ss_cold | 4.71 V | 4.24 V | none beyond the listed rows |
 
 Against the landed detector (3.72 V and 5.28 V) the trigger at the two resistor crossings moved inwards by about 0.1 V at each end. The two devices above ZTC lose about 0.8 V per e-fold of string current, so the rhigh term is still about 0.5 V and adds to the MOS term at both crossings. The temperature term is cancelled only where the string current is near its value at tt: at ff_wcs_hot the current is lower and the term is -0.16 V, and at ss_bcs_cold it is higher and the term is +0.22 V. At ff_wcs_hot the clamp still stays on at a live supply. Both crossings stand in signoff/pending.
+
+
+The benches of `make crossings` were run again on the drawn leaves of the split cut (`signoff sim sims/crossings.toml BENCH --corner C`, in a clean clone of commit e7c0b39, 2026-12-25). The four corners ran side by side in one clone, so signoff refused 9 of the 52 bench runs, whose folder another run held. Those 9 were run again with their own folders at the nominal point alone (`--samples 0`). The trigger, hold and live-pulse rows at the crossings are nominal; the mismatch rows there carry no bound.
+
+| crossing | trigger | hold | rows missed beyond those listed at the locked corners |
+|---|---|---|---|
+| ff_wcs_hot | 3.92 V | 3.57 V (3.57 V on 10 ohm) | trigger; hold and hold_supply; release 5.58 mA; dc_release 6.66 mA (2.28 mA through 50 ohm); the 10 ns and 1 ns edges to 3.9 V fire the clamp (24.1 mA) and it stays on (edge_flag 1.0); leakage 17.9 uA at 3.6 V; temperature term -0.156 V |
+| ss_bcs_cold | 5.21 V | the pair does not fire at the bench's 5.2 V | trigger; temperature term +0.226 V; the hold rows cannot be measured; the live 1 kV pulse reads 3.81 V at 50 ns |
+| ff_hot_low | 4.58 V | 4.03 V | none |
+| ss_cold | 4.73 V | 4.32 V | none |
+
+The function bench now passes at ff_wcs_hot (0 failed steps; it failed 2 steps on the schematic before the split cut). One of 30 trigger samples at ss_bcs_cold stopped the solver at 5.213 V. At ss_bcs_cold, 23 of the 30 hold samples did not fire at 5.2 V.
 
 ## Mismatch
 
