@@ -76,7 +76,7 @@ A schematic probe made MSHIFT eight times wider (w=8u), so that the flag trips a
 | as drawn (MSHIFT 1 um) | 8 | 7 | 1 |
 | MSHIFT 8 um | 3 | 0 | 3 |
 
-The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. It needs the flag redrawn, because the 8 um device does not fit the drawn row. It also needs the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows checked again, because a wider MSHIFT adds drain capacitance on SHIFT and a lower threshold lets a coupled GATE reach it sooner. The flag is not changed yet. The stops as the pair fires on the 0.1 ohm rail remain with the wider MSHIFT.
+On the same schematic copy with MSHIFT at 8 um, the function bench failed no step at the five corners, with the power-up glitch step included. The flag delay fell from 3.6 to 5.8 ns to 1.9 to 3.9 ns. The worst EOS_FLAG on the supply edges stayed at 1.2e-5 of VDDL (ff_hot) (`signoff sim signoff/bilevel_clamp.toml function edges --corner C --samples 0 --schematic`). The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. It needs the flag redrawn, because the 8 um device does not fit the drawn row. It also needs the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows checked again, because a wider MSHIFT adds drain capacitance on SHIFT and a lower threshold lets a coupled GATE reach it sooner. The flag is not changed yet. The stops as the pair fires on the 0.1 ohm rail remain with the wider MSHIFT.
 
 `make sim CORNER=tt TEMP=27` and `make sim CORNER=ss TEMP=-40 VDD=3.0` were run on clean clones of commit e7c0b39. They run the schematic leaves with 30 samples on the mismatch benches, and took 6 minutes each. Both mark level_speed and live_pulse_clamp as listed misses, and the model bench ran at both. Both still end in a failure from solver stops. At tt, 1 of 30 trigger samples stopped at 4.64 V as the pair began to regenerate, with SHIFT still high, and 2 of 30 hold samples stopped; 2 of 17 benches failed. At ss_cold, 1 of 30 hold samples stopped; 1 of 17 benches failed. make sim counts a listed row that was not measured as a failure, where signoff counts it as open.
 
