@@ -35,7 +35,10 @@ proc device {type params x y} {
 load flag -silent
 box values 0 0 0 0
 
-# set the rows, the buffer columns and the Metal2 track between the rows
+# set the down-shifter's centre, the rows, the buffer columns and the Metal2 track between the rows
+# The down-shifter grows to the left and up from the load, so the buffer and the ports keep their places.
+set shift_x -1.245
+set shift_y 0.21
 set pmos_y 4.0
 set columns {3.1 5.4 7.7}
 set wire_y 1.8
@@ -48,7 +51,7 @@ set pmos_gate {0.635 0.925 0.635 0.925 1.195 1.485}
 # Source and drain vias are left out wherever the strip is wired on Metal1,
 # because every unwired Metal2 stub of the generator is below the minimum area.
 puts "flag: placing devices"
-device sg13_hv_nmos {w 1 l 0.45 nf 1 m 1 guard 1 viasrc 0 viadrn 0} 0 0
+device sg13_hv_nmos {w 2 l 0.45 nf 4 m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0} $shift_x $shift_y
 device sg13_lv_pmos {w 0.15 l 2 nf 1 m 1 guard 1 viasrc 0 viadrn 0} 0 $pmos_y
 set nmos_params {l 0.13 nf 1 m 1 guard 1 viasrc 0 viadrn 0}
 set pmos_params {l 0.13 nf 1 m 1 guard 1 viasrc 0 viadrn 0}
@@ -67,7 +70,8 @@ puts "flag: wiring"
 rect nwell 1.875 1.83 8.925 6.17
 
 # tie the sources to their rings
-rect metal1 -0.9 -0.1 -0.54 0.1
+rect metal1 [expr {$shift_x - 2.15}] [expr {$shift_y - 0.1}] [expr {$shift_x - 1.7}] [expr {$shift_y + 0.1}]
+rect metal1 [expr {$shift_x + 1.7}] [expr {$shift_y - 0.1}] [expr {$shift_x + 2.15}] [expr {$shift_y + 0.1}]
 rect metal1 -1.7 [expr {$pmos_y - 0.17}] -1.13 [expr {$pmos_y + 0.17}]
 foreach x $columns {
     rect metal1 [expr {$x - 0.74}] -0.2 [expr {$x - 0.38}] 0.0
@@ -92,19 +96,27 @@ rect metal1 1.13 [expr {$pmos_y - 0.17}] 1.46 [expr {$pmos_y + 0.17}]
 rect via1 1.2 [expr {$pmos_y - 0.1}] 1.4 [expr {$pmos_y + 0.1}]
 rect via1 -1.42 [expr {$pmos_y - 0.1}] -1.22 [expr {$pmos_y + 0.1}]
 
-# take the load gate down to the down-shifter ring
-rect metal2 -0.89 0.945 -0.69 [expr {$pmos_y - 0.16}]
-rect metal1 -0.94 0.95 -0.64 1.24
-rect via1 -0.89 0.99 -0.69 1.19
+# take the load gate down to the down-shifter ring, clear of its gate bar
+set ring_y [expr {$shift_y + 1.59}]
+rect metal2 0.65 [expr {$ring_y - 0.145}] 0.85 [expr {$pmos_y - 0.16}]
+rect metal1 0.6 [expr {$ring_y - 0.145}] 0.9 [expr {$ring_y + 0.145}]
+rect via1 0.65 [expr {$ring_y - 0.1}] 0.85 [expr {$ring_y + 0.1}]
 
-# extend the down-shifter's spare gate contact to the minimum area
-rect metal2 -0.115 0.575 0.115 1.4
+# join the down-shifter sources under its drains
+set source_y [expr {$shift_y - 0.5}]
+foreach x [list [expr {$shift_x - 1.66}] $shift_x [expr {$shift_x + 1.66}]] {
+    rect via1 [expr {$x - 0.1}] [expr {$source_y - 0.1}] [expr {$x + 0.1}] [expr {$source_y + 0.1}]
+}
+rect metal2 [expr {$shift_x - 1.76}] [expr {$source_y - 0.145}] [expr {$shift_x + 1.76}] [expr {$source_y + 0.145}]
 
-# run SHIFT from the down-shifter drain to the load drain and the first gate
-rect via1 0.335 0.1 0.535 0.3
-rect metal2 0.335 0.055 0.535 [expr {$wire_y + 0.2}]
+# join the down-shifter drains and run SHIFT up to the load drain and the first gate
+set drain_y [expr {$shift_y + 0.5}]
+foreach x [list [expr {$shift_x - 0.83}] [expr {$shift_x + 0.83}]] {
+    rect via1 [expr {$x - 0.1}] [expr {$drain_y - 0.1}] [expr {$x + 0.1}] [expr {$drain_y + 0.1}]
+}
+rect metal2 [expr {$shift_x - 0.93}] [expr {$drain_y - 0.145}] 1.4 [expr {$drain_y + 0.145}]
 set stack_y 5.6
-rect metal2 1.2 $wire_y 1.4 $stack_y
+rect metal2 1.2 [expr {$drain_y - 0.145}] 1.4 $stack_y
 
 # wire the buffer gates and drains
 foreach x $columns {nmos_low nmos_high} $nmos_gate {pmos_low pmos_high} $pmos_gate {
@@ -119,7 +131,7 @@ foreach x $columns {nmos_low nmos_high} $nmos_gate {pmos_low pmos_high} $pmos_ga
 }
 
 # drive each gate from the stage before
-set previous 0.335
+set previous 1.2
 foreach x $columns {
     rect metal2 $previous $wire_y [expr {$x + 0.1}] [expr {$wire_y + 0.2}]
     set previous [expr {$x + 0.33}]
@@ -144,7 +156,7 @@ rect metal2 -1.42 [expr {$pmos_y - 0.145}] -1.22 $cap_y
 
 # label the ports
 puts "flag: labelling ports"
-rect metal2 -0.2 -1.8 0.2 -0.575
+rect metal2 -0.2 -1.8 0.2 [expr {$shift_y - 1.0}]
 pin GATE metal2 -0.2 -1.8 0.2 -1.4
 pin VDDL metal2 -1.42 6.0 -1.22 7.0
 set last [lindex $columns end]

@@ -3,7 +3,10 @@
 .subckt flag GATE VDDL EOS_FLAG VSS
 
 * down-shifter, the only device that sees GATE
-xmshift SHIFT GATE VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* MSHIFT and the clamp are both sg13_hv NMOS. At 1 um MSHIFT met the load's few uA at about the clamp's
+* current density at 10 mA, so the buffer sat at half of VDDL while the clamp held and ngspice stopped
+* as the pair let go. Eight times the width moves the flag's threshold on GATE well below that level.
+xmshift SHIFT GATE VSS VSS sg13_hv_nmos w=8u l=0.45u ng=4
 
 * weak load from the core supply
 * a few uA, so GATE must pass the NMOS threshold before SHIFT falls

@@ -80,6 +80,18 @@ On the same schematic copy with MSHIFT at 8 um, the function bench failed no ste
 
 `make sim CORNER=tt TEMP=27` and `make sim CORNER=ss TEMP=-40 VDD=3.0` were run on clean clones of commit e7c0b39. They run the schematic leaves with 30 samples on the mismatch benches, and took 6 minutes each. Both mark level_speed and live_pulse_clamp as listed misses, and the model bench ran at both. Both still end in a failure from solver stops. At tt, 1 of 30 trigger samples stopped at 4.64 V as the pair began to regenerate, with SHIFT still high, and 2 of 30 hold samples stopped; 2 of 17 benches failed. At ss_cold, 1 of 30 hold samples stopped; 1 of 17 benches failed. make sim counts a listed row that was not measured as a failure, where signoff counts it as open.
 
+The flag is now drawn with MSHIFT at 8 um, as four 2 um fingers whose gates the generator joins above and below. It sits left of the load, so the flag cell grew from 11.1 um to 12.8 um wide and kept its 13.0 um height. Its ports did not move, and the top wires to them as before. The flag's own configuration passes with a block delay of 0.17 to 0.31 ns (`signoff run signoff/flag.toml`). On the drawn leaves the function bench failed no step at the five corners (`signoff sim signoff/bilevel_clamp.toml function edges --corner C --samples 0 -j 2`). The power-up column is the peak of EOS_FLAG before the pulse in the function bench's waveform.
+
+| corner | function steps failed | flag delay | worst EOS_FLAG on the edges, of VDDL | EOS_FLAG at power-up | function bench limit |
+|---|---|---|---|---|---|
+| tt | 0 | 1.50 ns | 5.6e-8 | 0.083 V | 0.120 V |
+| ss_cold | 0 | 1.62 ns | 1.2e-8 | 0.107 V | 0.108 V |
+| ss_hot | 0 | 1.78 ns | 5.6e-7 | 0.079 V | 0.108 V |
+| ff_cold | 0 | 1.26 ns | 5.7e-8 | 0.084 V | 0.132 V |
+| ff_hot | 0 | 1.53 ns | 1.15e-5 | 0.062 V | 0.132 V |
+
+The power-up glitch at ss_cold rose from 0.086 V to 0.107 V and now passes by about 1 mV. The wider device adds drain and overlap capacitance on SHIFT, so the bootstrap MIM lifts SHIFT less during the 10 ns power-up. The hold mismatch runs have not been repeated on the drawn flag.
+
 ## Sign-off run time
 
 The clean-clone CI run took 37 minutes on 8 cores against a 30-minute aim. Most of the time went to the whole clamp's 155 hold, 155 release and 155 trigger runs, each 25 to 30 s of one core. Two of them did more than their rows need:
