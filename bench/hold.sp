@@ -40,10 +40,10 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tie floating nodes through 100 Gohm and allow 200 iterations a time point
-* integrate with the trapezoidal rule; in the clean-clone sign-off it stopped the solver in 11 of 155 runs as the pair fired or let go,
-* and gear at reltol 1e-4 stopped 10 of the first 97 (doc/design_notes.md, Solver stops at the pair's switching)
-option rshunt=1e11 itl4=200 method=trap
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point and integrate with gear at reltol 1e-4, as the trigger ramp does
+* with the flag's 1 um MSHIFT both this and the trapezoidal rule stopped 7 to 10% of the runs as the pair let go, and with the 8 um MSHIFT
+* the trapezoidal rule still stopped 3 of the first 92 as the pair fired on the 0.1 ohm rail (doc/design_notes.md, Solver stops at the pair's switching)
+option rshunt=1e11 itl4=200 method=gear reltol=1e-4
 
 * save the rails and the supply currents
 save v(stiff) v(vdd) v(fall)

@@ -24,9 +24,9 @@ cflag flag 0 20f
 .save v(vdd)
 
 .control
-* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.1 us
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.05 us
 * at reltol 1e-3 the ramp stopped the solver in 1 of 155 runs of the clean-clone sign-off (ff_hot, sample 28) as the pair began
-* to regenerate; with a 0.2 us cap, reltol=1e-4 or the trapezoidal rule had stopped 1 to 2 of 30 samples at ss_cold or ff_cold
+* to regenerate, and with a 0.1 us cap the nominal run at ss_cold stopped once MSHIFT was 8 um
 option rshunt=1e11 itl4=200 reltol=1e-4
 
 * save the supply current
@@ -35,7 +35,7 @@ save i(vsense)
 * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
 * 16 mA is well past the 10 mA that figures.tcl reads
 stop when i(vsense) > 16m
-tran 1u 5.5m 0 0.1u
+tran 1u 5.5m 0 0.05u
 
 * write waveforms for figures.tcl
 let vrail = v(vdd)

@@ -22,7 +22,7 @@ cflag flag 0 20f
 set wr_singlescale
 set wr_vecnames
 
-* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.1 us, as in the trigger bench
+* tie floating nodes through 100 Gohm, allow 200 iterations a time point, tighten reltol to 1e-4 and cap the step at 0.05 us, as in the trigger bench
 option rshunt=1e11 itl4=200 reltol=1e-4
 
 * ramp at both ends of the temperature range, at this corner's process and passives
@@ -39,7 +39,7 @@ foreach name $names
 
   * stop past the first 10 mA, because a latched clamp would cycle for the rest of the ramp
   stop when i(vsense) > 16m
-  tran 1u 5.5m 0 0.1u
+  tran 1u 5.5m 0 0.05u
 
   * write waveforms for figures.tcl
   let vrail = v(vdd)

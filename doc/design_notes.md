@@ -76,7 +76,7 @@ A schematic probe made MSHIFT eight times wider (w=8u), so that the flag trips a
 | as drawn (MSHIFT 1 um) | 8 | 7 | 1 |
 | MSHIFT 8 um | 3 | 0 | 3 |
 
-On the same schematic copy with MSHIFT at 8 um, the function bench failed no step at the five corners, with the power-up glitch step included. The flag delay fell from 3.6 to 5.8 ns to 1.9 to 3.9 ns. The worst EOS_FLAG on the supply edges stayed at 1.2e-5 of VDDL (ff_hot) (`signoff sim signoff/bilevel_clamp.toml function edges --corner C --samples 0 --schematic`). The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. It needs the flag redrawn, because the 8 um device does not fit the drawn row. It also needs the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows checked again, because a wider MSHIFT adds drain capacitance on SHIFT and a lower threshold lets a coupled GATE reach it sooner. The flag is not changed yet. The stops as the pair fires on the 0.1 ohm rail remain with the wider MSHIFT.
+On the same schematic copy with MSHIFT at 8 um, the function bench failed no step at the five corners, with the power-up glitch step included. The flag delay fell from 3.6 to 5.8 ns to 1.9 to 3.9 ns. The worst EOS_FLAG on the supply edges stayed at 1.2e-5 of VDDL (ff_hot) (`signoff sim signoff/bilevel_clamp.toml function edges --corner C --samples 0 --schematic`). The mend is a flag whose threshold lies well below GATE in the hold state, or one with hysteresis. The flag was redrawn with MSHIFT at 8 um, because the power-up glitch (0.086 V of 0.108 V at ss_cold) and the edge rows were the costs to watch: a wider MSHIFT adds drain capacitance on SHIFT, and a lower threshold lets a coupled GATE reach it sooner. The figures of the drawn flag follow the make sim runs below.
 
 `make sim CORNER=tt TEMP=27` and `make sim CORNER=ss TEMP=-40 VDD=3.0` were run on clean clones of commit e7c0b39. They run the schematic leaves with 30 samples on the mismatch benches, and took 6 minutes each. Both mark level_speed and live_pulse_clamp as listed misses, and the model bench ran at both. Both still end in a failure from solver stops. At tt, 1 of 30 trigger samples stopped at 4.64 V as the pair began to regenerate, with SHIFT still high, and 2 of 30 hold samples stopped; 2 of 17 benches failed. At ss_cold, 1 of 30 hold samples stopped; 1 of 17 benches failed. make sim counts a listed row that was not measured as a failure, where signoff counts it as open.
 
@@ -90,7 +90,9 @@ The flag is now drawn with MSHIFT at 8 um, as four 2 um fingers whose gates the 
 | ff_cold | 0 | 1.26 ns | 5.7e-8 | 0.084 V | 0.132 V |
 | ff_hot | 0 | 1.53 ns | 1.15e-5 | 0.062 V | 0.132 V |
 
-The power-up glitch at ss_cold rose from 0.086 V to 0.107 V and now passes by about 1 mV. The wider device adds drain and overlap capacitance on SHIFT, so the bootstrap MIM lifts SHIFT less during the 10 ns power-up. The hold mismatch runs have not been repeated on the drawn flag.
+The power-up glitch at ss_cold rose from 0.086 V to 0.107 V and now passes by about 1 mV. The wider device adds drain and overlap capacitance on SHIFT, so the bootstrap MIM lifts SHIFT less during the 10 ns power-up.
+
+With the drawn 8 um MSHIFT, all 31 hold runs at ff_cold went through, where 7 had stopped, and hold_mismatch read 3.94 V there. The decks were then run on every mismatch sample of the whole clamp (`signoff sim signoff/bilevel_clamp.toml trigger hold live_hbm --samples 30`, drawn leaves). The hold with the trapezoidal rule stopped 3 of the first 92 runs, all as the pair fired on the 0.1 ohm rail near 90 us. The trigger at a 0.1 us cap stopped the nominal run at ss_cold at 4.726 V, as the pair began to regenerate. On those cases gear at reltol 1e-4 (hold) and a 0.05 us cap (trigger) each ran, and so did the trapezoidal rule at reltol 1e-4, so the decks now use the first two. With them the trigger ran all 155 runs, and the hold stopped 1 of 155 (sample 15 at ff_cold, as the 10 ohm clamp fired). The 0.05 us cap doubles the trigger ramp's run time.
 
 ## Sign-off run time
 
@@ -255,13 +257,13 @@ Each leaf is drawn by a Magic Tcl script in layout/ from the kit's device genera
 | detector | 46.8 um x 33.0 um | RDET as 24 straight 30 um rhigh segments strapped in Metal1 over an n-well tied to VDD; the two string devices stacked in one column with a VDD dummy at each end, each in its own n-well; MTAIL and MCUT as one row of 2 um / 1 um units, D C C C T C C C D, in one p+ ring; CDET on Metal5 and TopMetal1 |
 | thyristor | 70.9 um x 33.2 um | RBOOST as 16 straight 25 um rhigh segments over a VDD n-well; MP and MBOOST in n-well rings; MFB and MFBB as one two-finger device sharing the CUT strip; RG and CG beside them |
 | clamp | 39.4 um x 68.6 um | 4 x 4 devices of ten 10 um fingers in one p+ ring with a tie row under every device row (farthest N+ 7.3 um from a tie); Metal1 and Metal2 stacked on every strip, 6.9 um Metal3 straps, VDD on Metal4 and Metal5, VSS on Metal5 |
-| flag | 11.1 um x 13.0 um | xmshift alone inside the thick-oxide marker, the sg13_lv devices 0.84 um outside it, the bootstrap MIM above them |
+| flag | 12.8 um x 13.0 um | xmshift alone inside the thick-oxide marker, the sg13_lv devices 0.84 um outside it, the bootstrap MIM above them |
 
 MCUT moved from the thyristor into the detector, so that MTAIL and MCUT form one common-centroid array, and CUT became a detector port. The kit's cap_cmim generator refuses a side over 30 um, so the thyristor script raises its limit to draw CG at 32 um; the kit's DRC deck allows a MIM of up to 5625 um2 and passes it. The generator's vias on the 0.15 um wide xmload break M1.b, so flag.tcl draws them itself.
 
 Magic writes rhigh without nSD and EXTBlock and rppd without EXTBlock, and the two are on the same layers in its GDS. scripts/resistor_layers.py tells them apart by the generated cell's name and adds the layers, and each layout script runs it on its own GDS.
 
-Each cell has a configuration of its own with DRC, LVS, its extracted netlist and one row from a short bench with its neighbours as loads. All four pass signoff: the string current at 3.3 V (detector, 173.5 nA extracted against 173.7 nA on the schematic at tt), the GATE level that the latched pair reaches (thyristor, 2.93 to 3.53 V), the on resistance (clamp, 1.68 to 1.96 ohm with the wiring's resistance) and the flag delay (0.34 to 0.48 ns). The thyristor bench models the detector with a 720 um rhigh and a 1 uA string sink, because DET held by an ideal source keeps MFB from pulling it down, and then GATE reaches only 0.53 V at ss_cold.
+Each cell has a configuration of its own with DRC, LVS, its extracted netlist and one row from a short bench with its neighbours as loads. All four pass signoff: the string current at 3.3 V (detector, 173.5 nA extracted against 173.7 nA on the schematic at tt), the GATE level that the latched pair reaches (thyristor, 2.93 to 3.53 V), the on resistance (clamp, 1.68 to 1.96 ohm with the wiring's resistance) and the flag delay (0.34 to 0.48 ns, 0.17 to 0.31 ns since MSHIFT is 8 um). The thyristor bench models the detector with a 720 um rhigh and a 1 uA string sink, because DET held by an ideal source keeps MFB from pulling it down, and then GATE reaches only 0.53 V at ss_cold.
 
 ## Extracted netlists
 
