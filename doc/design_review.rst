@@ -317,7 +317,7 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
    * - W3
      - At ff_hot the hold's mean less three sigma is 3.63 V, and 4 to 7 of the 150 sign-off hold samples stop the solver, so hold_mismatch is not measured.
      - a 3 sigma part holds the clamp on at ff_hot
-     - The split cut raises the hold at ff_hot to about 4.0 V. The solver stops are not mended: doc/design_notes.md (Solver stops follow the flag's buffer, and Solver stops at the pair's switching) records the analysis and the settings tried, and the hold mismatch rows stay in signoff/pending with the figures of the samples that ran.
+     - The split cut raises the hold at ff_hot to about 4.0 V. The flag's threshold on GATE lay at GATE's level in the hold state, so the buffer sat at half of VDDL as the pair let go, which is where most stops came. MSHIFT is now 8 um, drawn, which moves that threshold well below, and the hold ramp runs with gear at reltol 1e-4. One of 150 samples still stops as the pair fires, so the hold mismatch rows stay in signoff/pending (doc/design_notes.md, Solver stops at the pair's switching).
      - rows hold_mismatch and hold_mismatch_high on 30 samples at every corner; make mc was not rerun on the final leaves (pending row mc_100).
    * - W4
      - A step 0.3 V above the trigger takes 200 to 407 ns to reach 10 mA, and 250 to 800 V pulses on a live rail leave 5.23 to 5.74 V at 50 ns.
@@ -338,7 +338,7 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - make sim CORNER=tt TEMP=27 ended "4 of 14 benches failed", two of them for rows already listed, and the model's thyristor_fire bench stopped the solver on the schematic leaves.
      - the first command fails for a new user
      - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses. The stops are not mended at their cause; the trigger ramps now run with gear at reltol 1e-4 and the hold ramp ends once both clamps let go (doc/design_notes.md, Solver stops at the pair's switching).
-     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on clean clones of commit e7c0b39 (schematic leaves). Both mark the listed misses (level_speed, live_pulse_clamp) as listed, and both still fail: at tt 1 of 30 trigger samples and 2 of 30 hold samples stopped the solver (2 of 17 benches failed), at ss_cold 1 of 30 hold samples (1 of 17). The model bench ran at both.
+     - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on clean clones of commit e7c0b39 (schematic leaves, flag with the 1 um MSHIFT; not rerun with the 8 um one). Both mark the listed misses (level_speed, live_pulse_clamp) as listed, and both still fail: at tt 1 of 30 trigger samples and 2 of 30 hold samples stopped the solver (2 of 17 benches failed), at ss_cold 1 of 30 hold samples (1 of 17). The model bench ran at both.
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -22,54 +22,54 @@ The trigger is a voltage level, not an edge rate. A string of diode-connected sg
 Every row of the specification and of this design at the typical corner and the four locked corners. The mismatch rows give the mean less and plus three sigma of 30 fixed-seed samples. Every figure comes from the four drawn leaves, extracted by Magic with capacitance only and with the resistor bodies' capacitance moved to their ends (scripts/pex_netlist.tcl), wired by the top subcircuit with its estimated wire loads and string-well junctions. The drawn top cell is signed off on its own configuration (see Layout). The model_trigger row compares the real-number model, fitted from block benches of the same corner, with the drawn leaves.
 
 <!-- results begin: written by scripts/results.tcl -->
-Figures from the clean-clone sign-off run of 2026-12-25 (commit e7c0b39, 21 minutes on 8 cores), on the four drawn leaves of the whole clamp, extracted.
+Figures from the clean-clone sign-off run of 2026-12-25 (commit bc8de72, 33 minutes on 8 cores), on the four drawn leaves of the whole clamp, extracted.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | trigger | min 4.0, max 5.0 V | 4.64 | 4.73 | 4.71 | 4.51 | 4.58 |
 | trigger_mismatch | min 4.0 V | 4.61 to 4.66 | 4.7 to 4.74 | 4.67 to 4.73 | 4.48 to 4.53 | 4.53 to 4.6 |
 | hbm_clamp | max 5.0 V | 3 | 3.23 | 3.46 | 2.75 | 3.01 |
-| hbm_peak | max 6.5 V (stretch) | 7.76 | 8.02 | 8.28 | 7.3 | 7.66 |
-| quiet_fast_peak | max 5 mA | 0.0311 | 0.0225 | 0.039 | 0.033 | 0.259 |
-| quiet_fast_settle | min -100, max 100 nA | 0.485 | -0.0368 | 2.62 | 0.081 | 0.0659 |
+| hbm_peak | max 6.5 V (stretch) | 7.76 | 8.02 | 8.29 | 7.3 | 7.66 |
+| quiet_fast_peak | max 5 mA | 0.0311 | 0.0225 | 0.0389 | 0.033 | 0.256 |
+| quiet_fast_settle | min -100, max 100 nA | 0.485 | -0.0368 | 2.61 | 0.081 | 0.0659 |
 | quiet_slow_peak | max 5 mA | 5.78e-04 | 1.62e-04 | 1.01e-03 | 8.41e-04 | 3.51e-03 |
-| quiet_slow_settle | min -100, max 100 nA | 0.0492 | 8.63e-04 | 5.75e-03 | 0.0162 | 3.69e-03 |
-| quiet_overshoot_peak | max 5 mA | 0.0452 | 0.0285 | 0.0591 | 0.0505 | 0.57 |
+| quiet_slow_settle | min -100, max 100 nA | 0.0492 | 8.63e-04 | 5.74e-03 | 0.0162 | 3.69e-03 |
+| quiet_overshoot_peak | max 5 mA | 0.0451 | 0.0285 | 0.0589 | 0.0504 | 0.563 |
 | quiet_overshoot_settle | min -100, max 100 nA | 8.44 | -0.288 | 18.7 | 5.54 | 3.34 |
 | release | max 100 uA | 0.566 | 0.153 | 1.12 | 0.714 | 3.44 |
 | leak_typical | max 0.2 uA | 0.184 |  |  |  |  |
 | leak_fast_hot | max 10 uA |  |  |  |  | 3.71 |
 | function_typical | max 0 | 0 |  |  |  |  |
 | function | max 0 | 0 | 0 | 0 | 0 | 0 |
-| flag_delay | max 20 ns (stretch) | 2.91 | 3.07 | 3.25 | 2.55 | 3.02 |
-| model_trigger | min -60, max 60 mV | 1.97 | 1.08 | 15.9 | -2.24 | 26 |
+| flag_delay | max 20 ns (stretch) | 1.5 | 1.62 | 1.78 | 1.26 | 1.53 |
+| model_trigger | min -60, max 60 mV | 2.65 | 1.06 | 15.9 | -2.27 | 26 |
 | trigger_mismatch_high | max 5.0 V | 4.61 to 4.66 | 4.7 to 4.74 | 4.67 to 4.73 | 4.48 to 4.53 | 4.53 to 4.6 |
-| trigger_temperature | min -0.1, max 0.1 V | 0.019 | -0.0132 |  | 0.0704 |  |
+| trigger_temperature | min -0.1, max 0.1 V | 0.019 | -0.0134 |  | 0.0704 |  |
 | hold | min 3.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_max | max 4.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_supply | min 3.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_supply_max | max 4.75 V | 4.15 | 4.32 | 4.25 | 4.03 | 4.03 |
 | hold_mismatch | min 3.75 V |  |  |  |  |  |
 | hold_mismatch_high | max 4.75 V |  |  |  |  |  |
-| level_speed | max 20 ns | 300 | 339 | 425 | 207 | 269 |
-| edge_peak | max 5 mA | 0.0634 | 0.0721 | 0.0852 | 0.0878 | 1.23 |
+| level_speed | max 20 ns |  |  |  |  |  |
+| edge_peak | max 5 mA | 0.0629 | 0.0724 | 0.0845 | 0.0865 | 1.22 |
 | edge_settle | min -100, max 100 nA | 8.45 | -0.288 | 18.7 | 5.54 | 3.34 |
-| edge_flag | max 0.1 | 5.11e-08 | 5.80e-09 | 5.58e-07 | 5.36e-08 | 1.15e-05 |
+| edge_flag | max 0.1 | 5.59e-08 | 1.16e-08 | 5.65e-07 | 5.75e-08 | 1.15e-05 |
 | dc_release_fired | min 4 | 8 | 6 | 6 | 8 | 8 |
 | dc_release_36 | max 100 uA | 0.656 | 0.158 | 1.29 | 0.875 | 3.77 |
 | dc_release_overvoltage | max 100 uA | 0.656 | 0.159 | 1.29 | 0.875 | 3.77 |
 | dc_release_33 | max 100 uA | 0.187 | 0.105 | 0.342 | 0.213 | 1.22 |
 | dc_release_30 | max 100 uA | 0.12 | 0.0651 | 0.159 | 0.144 | 0.527 |
-| dc_release_50ohm | max 100 uA | 0.646 | 0.158 | 1.25 | 0.87 | 3.75 |
+| dc_release_50ohm | max 100 uA | 0.645 | 0.158 | 1.25 | 0.87 | 3.75 |
 | live_hbm_clamp | max 5.0 V | 3.11 | 3.24 | 3.5 | 2.85 | 3.13 |
-| live_hbm_clamp_mismatch | max 5.0 V | 3.1 to 3.13 | 3.1 to 3.43 | 3.49 to 3.51 | 2.76 to 2.98 | 3.12 to 3.15 |
+| live_hbm_clamp_mismatch | max 5.0 V | 3.1 to 3.13 | 3.11 to 3.41 | 3.49 to 3.51 | 2.76 to 2.98 | 3.12 to 3.15 |
 | live_pulse_clamp | max 5.0 V | 5.29 | 5.88 | 5.87 | 5.23 | 5.23 |
-| live_hbm_peak | max 6.5 V (stretch) | 7.92 | 8.13 | 8.24 | 7.55 | 7.73 |
+| live_hbm_peak | max 6.5 V (stretch) | 7.92 | 8.16 | 8.24 | 7.56 | 7.74 |
 | overvoltage_ripple | max 0.1 V | 1.00e-06 | 0 | 8.30e-05 | 0 | 1.16e-04 |
 | hbm_negative_clamp | min -2.0 V | -0.858 | -0.931 | -0.744 | -0.93 | -0.743 |
 <!-- results end -->
 
-The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners. The mismatch rows give the mean less and plus three sigma. The trigger ran on all 150 samples. The hold ran in 141 of 150: ngspice stopped 9 samples as the pair let go or fired, 7 of them at ff_cold. In the 141 samples that ran, the hold's mean less 3 sigma is at least 3.94 V (ff_hot) and its mean plus 3 sigma at most 4.39 V (ss_cold), so hold_mismatch and hold_mismatch_high stay listed in signoff/pending. Most of those stops follow the flag, whose threshold on GATE lies at GATE's level in the hold state (doc/design_notes.md, Solver stops at the pair's switching). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
+The corners are tt (tt, 3.3 V, 27 C, typical passives), ss_cold and ss_hot (ss, 3.0 V, -40 and 125 C, wcs passives, VDDL 1.08 V), and ff_cold and ff_hot (ff, 3.6 V, -40 and 125 C, bcs passives, VDDL 1.32 V). In that run every locked row was met at the five corners. The trigger ran on all 150 samples. The hold ran in 149 of 150 samples: ngspice stopped sample 15 at ff_cold as the pair fired. In the samples that ran, the hold's mean less 3 sigma is at least 3.94 V (ff_cold and ff_hot) and its mean plus 3 sigma at most 4.39 V (ss_cold), so hold_mismatch and hold_mismatch_high stay listed in signoff/pending. The same run stopped the step bench's ramp at tt, so level_speed, a row that is missed and listed at every corner, read no value in it (207 to 425 ns at the other four corners). Rows that are still missed (the level path speed and the live-rail pulses under 1 kV) are listed in signoff/pending with their best figures, and doc/design_notes.md and doc/attempts record the attempts on each.
 
 The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typical and maximum of every row from the last sign-off run, and plots of the main benches. `make datasheet` writes it, and `make datasheet PLOTS=0` rewrites the text alone.
 
@@ -123,7 +123,7 @@ Each leaf is drawn by a short Magic Tcl script in layout/ from the kit's device 
 | detector | 46.8 um x 33.0 um | string current at 3.3 V, at most 300 nA |
 | thyristor | 70.9 um x 33.2 um | GATE level of the latched pair, at least 2.0 V |
 | clamp | 61.9 um x 68.6 um | on resistance with wiring, at most 3 ohm |
-| flag | 11.1 um x 13.0 um | flag delay, at most 10 ns |
+| flag | 12.8 um x 13.0 um | flag delay, at most 10 ns |
 | reverse_diode | 37.1 um x 17.8 um | forward drop at 0.67 A beside the clamp, at most 1.5 V |
 | bilevel_clamp | 193.7 um x 82.2 um | the binding rows, and the load on DET, CUT and GATE |
 

@@ -103,6 +103,8 @@ The clean-clone CI run took 37 minutes on 8 cores against a 30-minute aim. Most 
 
 The reltol of 1e-4 on the trigger ramps adds to their run time. In clean-clone CI runs, the whole clamp's spec check took 1,723 s before these changes, with other simulations sharing the machine, and 912 s after, with none. The whole CI run took 36.5 and 21.4 minutes (the latter at commit e7c0b39).
 
+With the flag's 8 um MSHIFT, the trigger ramps need a 0.05 us step cap (see Solver stops at the pair's switching). That doubles the 155 trigger runs, and the clean-clone CI run of commit bc8de72 took 32.9 minutes, with the whole clamp's spec check at 1,528 s. The trapezoidal rule at reltol 1e-4 with the 0.1 us cap also ran the ss_cold ramp that had stopped, and it would keep the run near 22 minutes, but it has not been run on every sample. The same CI run stopped the step bench's trigger ramp at tt (0.2 us cap), so level_speed read no value there. That row is listed as missed in any case.
+
 ## MP leaks at ff_hot
 
 With MP at 40 um the leakage at 3.6 V, 125 C, ff was 25.5 uA against 10 uA (exploration). At that corner DET sits only 0.53 V below VDD at 3.6 V, because the detector is soft, and MP's subthreshold current into RG is the leakage. MP was cut to 10 um and RG doubled to 5.2 kohm, so that a smaller MP current reaches the clamp threshold. Leakage fell to 9.7 uA.
