@@ -339,6 +339,11 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - the first command fails for a new user
      - make sim marks a miss of a row in signoff/pending as listed and fails only on other misses. The stops are not mended at their cause; the trigger ramps now run with gear at reltol 1e-4 and the hold ramp ends once both clamps let go (doc/design_notes.md, Solver stops at the pair's switching).
      - make sim CORNER=tt TEMP=27 and make sim CORNER=ss TEMP=-40 VDD=3.0 on clean clones of commit e7c0b39 (schematic leaves, flag with the 1 um MSHIFT; not rerun with the 8 um one). Both mark the listed misses (level_speed, live_pulse_clamp) as listed, and both still fail: at tt 1 of 30 trigger samples and 2 of 30 hold samples stopped the solver (2 of 17 benches failed), at ss_cold 1 of 30 hold samples (1 of 17). The model bench ran at both.
+   * - W8
+     - Drawn top, ff_hot: a 1 ns edge to 3.9 V pulses EOS_FLAG to VDDL, clamp under 5 mA.
+     - EOS_FLAG misread as an event record
+     - Documented in the datasheet and ports tables.
+     - edges bench of signoff/bilevel_clamp_top.toml at ff_hot
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -9,6 +9,17 @@ set typical tt
 set netlists {layout schematic configured}
 set statistics {3sigma mean sigma sigma/mean}
 
+# Rows whose figure holds only on the circuit that the whole-clamp configuration simulates,
+# with the condition that each row's conditions cell adds
+set narrowed {edge_flag "extracted leaves with estimated wires only"}
+
+# What the drawn top gives for those rows, from the run that each note names, printed under the tables
+set topNotes {edge_flag {The edge_flag row holds on the extracted leaves with estimated wires alone.\
+On the drawn top at ff_hot a 1 ns supply edge to 3.9 V raises EOS_FLAG to VDDL while the clamp stays under 5 mA:\
+the edges bench on the extracted top read a flag_ratio of 1.009 and a peak clamp current of 2.39 mA,\
+and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV\
+(`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).}}
+
 proc fail {message} {
     puts stderr "datasheet: $message"
     exit 1
@@ -254,6 +265,7 @@ proc conditions_text {row found} {
         if {![llength $used]} { set used $cornerOrder }
     }
     set text [expr {[llength $used] == [llength $cornerOrder] ? "all corners" : [join $used ", "]}]
+    if {[dict exists $::narrowed $row]} { append text ", [dict get $::narrowed $row]" }
     if {[dict get $found statistic] eq "3sigma"} {
         append text ", mean ± 3σ of [dict get $found samples] samples"
     } elseif {[dict get $spec($row) samples] > 0 && [dict get $found statistic] eq ""} {
@@ -628,6 +640,7 @@ lappend out ""
 lappend out "Every whole-clamp row is simulated on the extracted leaves (detector, thyristor and clamp from the netlists that `make lvs` writes to build/pex,\
 the flag as the sign-off tool extracts it), with estimated wire loads between them from spice/bilevel_clamp.sp.\
 The extraction carries capacitance but no metal resistance, and the clamp's on resistance with its wiring is signed in the clamp's own configuration.\
+The drawn top carries less wire capacitance on GATE than the 40 fF estimate, so it reads higher supply-edge peaks at ff_hot than these rows give.\
 The model row gives the model's figure less that of the same extracted circuit."
 if {$onSchematic} {
     lappend out "The sign-off tool marks these values as schematic because the testbench load on EOS_FLAG, one sg13g2_inv_1 from the kit's standard cells,\
@@ -643,6 +656,12 @@ if {[llength $designRows]} {
     lappend out ""
     lappend out [characteristics $designRows]
     lappend out ""
+}
+foreach row $rows {
+    if {[dict exists $topNotes $row]} {
+        lappend out [dict get $topNotes $row]
+        lappend out ""
+    }
 }
 if {[llength $missed] || [llength $unmeasured]} {
     lappend out "These rows are not met in this run. The reason given is the row's entry in signoff/pending."

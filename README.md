@@ -80,7 +80,7 @@ The datasheet in doc/datasheet.md gives the ports, the corners, the minimum, typ
 | VDD | inout | 3.3 V | protected I/O rail, 3.0 to 3.6 V |
 | VSS | inout | ground | common ground of both domains |
 | VDDL | input | 1.2 V | core supply of the flag, 1.08 to 1.32 V |
-| EOS_FLAG | output | 1.2 V | high while the clamp conducts |
+| EOS_FLAG | output | 1.2 V | high while the clamp conducts. A supply edge to 3.9 V at fast MOS and 125 C can also pulse it high while the clamp stays off, most readily with VDDL low. |
 
 ## Blocks
 

@@ -27,7 +27,7 @@ bilevel-clamp is a static-triggered power-rail ESD clamp for the 3.3 V I/O rail 
 | VDD | inout | 3.3 V | protected I/O rail, 3.0 to 3.6 V |
 | VSS | inout | ground | common ground of both domains |
 | VDDL | input | 1.2 V | core supply of the flag, 1.08 to 1.32 V |
-| EOS_FLAG | output | 1.2 V | high while the clamp conducts |
+| EOS_FLAG | output | 1.2 V | high while the clamp conducts. A supply edge to 3.9 V at fast MOS and 125 C can also pulse it high while the clamp stays off, most readily with VDDL low. |
 
 ## Operating conditions
 
@@ -45,7 +45,7 @@ Every row is judged at these corners unless its conditions name fewer. The passi
 
 Minimum and maximum are taken over the corners that each row names, and typical is the figure at tt. Where a row is a mismatch statistic, minimum is the lowest mean less 3 sigma, maximum the highest mean plus 3 sigma, and typical the mean at tt. A stretch row is printed and gates nothing.
 
-Every whole-clamp row is simulated on the extracted leaves (detector, thyristor and clamp from the netlists that `make lvs` writes to build/pex, the flag as the sign-off tool extracts it), with estimated wire loads between them from spice/bilevel_clamp.sp. The extraction carries capacitance but no metal resistance, and the clamp's on resistance with its wiring is signed in the clamp's own configuration. The model row gives the model's figure less that of the same extracted circuit.
+Every whole-clamp row is simulated on the extracted leaves (detector, thyristor and clamp from the netlists that `make lvs` writes to build/pex, the flag as the sign-off tool extracts it), with estimated wire loads between them from spice/bilevel_clamp.sp. The extraction carries capacitance but no metal resistance, and the clamp's on resistance with its wiring is signed in the clamp's own configuration. The drawn top carries less wire capacitance on GATE than the 40 fF estimate, so it reads higher supply-edge peaks at ff_hot than these rows give. The model row gives the model's figure less that of the same extracted circuit.
 
 ### Specification rows
 
@@ -84,7 +84,7 @@ Every whole-clamp row is simulated on the extracted leaves (detector, thyristor 
 | time to 10 mA after a stiff rail steps from 3.6 V to the trigger plus 0.3 V | level_speed | all corners |  |  |  | ns | max 20 | **not measured** | extracted |
 | peak clamp current over 1, 2, 3 and 5 ns edges to 3.6 V and a 1 ns edge to 3.9 V | edge_peak | all corners | 0.0629 | 0.0629 | 1.22 | mA | max 5 | met | extracted |
 | clamp current 2 us after each fast edge less the unfired leakage, worst edge | edge_settle | all corners | -0.288 | 8.45 | 18.7 | nA | min -100, max 100 | met | extracted |
-| peak EOS_FLAG over the fast edges, as a fraction of VDDL | edge_flag | all corners | 1.16e-08 | 5.59e-08 | 1.15e-05 |  | max 0.1 | met | extracted |
+| peak EOS_FLAG over the fast edges, as a fraction of VDDL | edge_flag | all corners, extracted leaves with estimated wires only | 1.16e-08 | 5.59e-08 | 1.15e-05 |  | max 0.1 | met | extracted |
 | overvoltage phases of the DC release bench in which the clamp reached 10 mA, of ten, at least the four at 5.5 V | dc_release_fired | all corners | 6 | 8 | 8 |  | min 4 | met | extracted |
 | clamp current 1 us after 10 us at 5.5 V returns to 3.6 V through 10 ohm in 0.1 us | dc_release_36 | all corners | 0.158 | 0.656 | 3.77 | uA | max 100 | met | extracted |
 | clamp current 1 us after 10 us at 4.4, 4.7, 5.0 or 5.5 V returns to 3.6 V in 0.1 or 10 us, worst phase | dc_release_overvoltage | all corners | 0.159 | 0.656 | 3.77 | uA | max 100 | met | extracted |
@@ -97,6 +97,8 @@ Every whole-clamp row is simulated on the extracted leaves (detector, thyristor 
 | peak rail voltage under pulses of 250 V to 1 kV on a live 3.6 V rail | live_hbm_peak | all corners | 7.56 | 7.92 | 8.24 | V | max 6.5 | **missed** (stretch) | extracted |
 | rail ripple over the last 15 us of 30 us at 5.0 V through 10 ohm, where the pair must hold the rail steadily | overvoltage_ripple | all corners | 0 | 1.00e-06 | 1.16e-04 | V | max 0.1 | met | extracted |
 | rail voltage 50 ns into a 1 kV HBM pulse of VSS against VDD | hbm_negative_clamp | all corners | -0.931 | -0.858 | -0.743 | V | min -2.0 | met | extracted |
+
+The edge_flag row holds on the extracted leaves with estimated wires alone. On the drawn top at ff_hot a 1 ns supply edge to 3.9 V raises EOS_FLAG to VDDL while the clamp stays under 5 mA: the edges bench on the extracted top read a flag_ratio of 1.009 and a peak clamp current of 2.39 mA, and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV (`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).
 
 These rows are not met in this run. The reason given is the row's entry in signoff/pending.
 
