@@ -343,7 +343,7 @@ The drawn circuit (two string devices above ZTC, MCUT at six times MTAIL shared 
      - Drawn top, ff_hot: a 1 ns edge to 3.9 V pulses EOS_FLAG to VDDL, clamp under 5 mA.
      - EOS_FLAG misread as an event record
      - Documented in the datasheet and ports tables.
-     - edges bench of signoff/bilevel_clamp_top.toml at ff_hot
+     - the top's edges bench at ff_hot, commit ea70149
 
 Review of the plan beyond the specification
 -------------------------------------------

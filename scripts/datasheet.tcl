@@ -9,16 +9,17 @@ set typical tt
 set netlists {layout schematic configured}
 set statistics {3sigma mean sigma sigma/mean}
 
-# Rows whose figure holds only on the circuit that the whole-clamp configuration simulates,
-# with the condition that each row's conditions cell adds
-set narrowed {edge_flag "extracted leaves with estimated wires only"}
-
-# What the drawn top gives for those rows, from the run that each note names, printed under the tables
-set topNotes {edge_flag {The edge_flag row holds on the extracted leaves with estimated wires alone.\
+# Rows whose figure holds only on the circuit that the whole-clamp configuration simulates: the condition
+# that each row's conditions cell adds, and what the drawn top gives, from the run that the note names,
+# printed under the tables
+set narrowed {edge_flag {
+    condition "extracted leaves with estimated wires only"
+    note {The edge_flag row holds on the extracted leaves with estimated wires alone.\
 On the drawn top at ff_hot a 1 ns supply edge to 3.9 V raises EOS_FLAG to VDDL while the clamp stays under 5 mA:\
 the edges bench on the extracted top read a flag_ratio of 1.009 and a peak clamp current of 2.39 mA,\
-and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV\
-(`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).}}
+the reverse diode's charge included, and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV\
+(`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).}
+}}
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -265,7 +266,7 @@ proc conditions_text {row found} {
         if {![llength $used]} { set used $cornerOrder }
     }
     set text [expr {[llength $used] == [llength $cornerOrder] ? "all corners" : [join $used ", "]}]
-    if {[dict exists $::narrowed $row]} { append text ", [dict get $::narrowed $row]" }
+    if {[dict exists $::narrowed $row]} { append text ", [dict get $::narrowed $row condition]" }
     if {[dict get $found statistic] eq "3sigma"} {
         append text ", mean ± 3σ of [dict get $found samples] samples"
     } elseif {[dict get $spec($row) samples] > 0 && [dict get $found statistic] eq ""} {
@@ -658,8 +659,8 @@ if {[llength $designRows]} {
     lappend out ""
 }
 foreach row $rows {
-    if {[dict exists $topNotes $row]} {
-        lappend out [dict get $topNotes $row]
+    if {[dict exists $narrowed $row]} {
+        lappend out [dict get $narrowed $row note]
         lappend out ""
     }
 }

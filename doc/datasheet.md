@@ -98,7 +98,7 @@ Every whole-clamp row is simulated on the extracted leaves (detector, thyristor 
 | rail ripple over the last 15 us of 30 us at 5.0 V through 10 ohm, where the pair must hold the rail steadily | overvoltage_ripple | all corners | 0 | 1.00e-06 | 1.16e-04 | V | max 0.1 | met | extracted |
 | rail voltage 50 ns into a 1 kV HBM pulse of VSS against VDD | hbm_negative_clamp | all corners | -0.931 | -0.858 | -0.743 | V | min -2.0 | met | extracted |
 
-The edge_flag row holds on the extracted leaves with estimated wires alone. On the drawn top at ff_hot a 1 ns supply edge to 3.9 V raises EOS_FLAG to VDDL while the clamp stays under 5 mA: the edges bench on the extracted top read a flag_ratio of 1.009 and a peak clamp current of 2.39 mA, and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV (`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).
+The edge_flag row holds on the extracted leaves with estimated wires alone. On the drawn top at ff_hot a 1 ns supply edge to 3.9 V raises EOS_FLAG to VDDL while the clamp stays under 5 mA: the edges bench on the extracted top read a flag_ratio of 1.009 and a peak clamp current of 2.39 mA, the reverse diode's charge included, and its four edges to 3.6 V raised EOS_FLAG to at most 0.11 mV (`signoff sim signoff/bilevel_clamp_top.toml edges --corner ff_hot --samples 0`, commit ea70149, extracted top).
 
 These rows are not met in this run. The reason given is the row's entry in signoff/pending.
 
